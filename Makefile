@@ -1,0 +1,80 @@
+# sown-ring build
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+CONFIG := signoff/sown_ring.toml
+
+# Library contents
+CELLS := sr_ring_stage_1
+IMAGES := sr_image_1
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+
+GDS := $(addprefix build/gds/,$(addsuffix .gds,$(CELLS) $(IMAGES)))
+BUILT_LEF := $(addprefix build/lef/,$(addsuffix .lef,$(CELLS)))
+EXTRACTED := $(addprefix build/extracted/,$(addsuffix .spice,$(CELLS)))
+BUILT_LIB := $(addprefix build/lib/sown_ring_,$(addsuffix .lib,$(CORNERS)))
+BUILT_VERILOG := $(addprefix build/verilog/,$(addsuffix .v,$(CELLS)))
+
+.PHONY: all cells lef extract lib verilog views test signoff clean
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: cells lef extract lib verilog
+
+# Layout
+cells: $(GDS)
+lef: $(BUILT_LEF)
+
+build/magic/%.raw.gds: layout/build.tcl layout/image.tcl $(wildcard layout/cells/*.tcl)
+	@mkdir -p build/magic
+	$(MAGIC) layout/build.tcl $* build/magic > build/magic/$*.log 2>&1 || { tail -20 build/magic/$*.log; exit 1; }
+	@test -s $@
+
+build/magic/%.lef: build/magic/%.raw.gds
+	@test -s $@
+
+build/gds/%.gds: build/magic/%.raw.gds layout/finish_gds.py
+	@mkdir -p build/gds
+	$(PYTHON) layout/finish_gds.py $< $@
+
+build/lef/%.lef: build/magic/%.lef
+	@mkdir -p build/lef
+	cp $< $@
+
+# Extraction by signoff, the netlist that its checks simulate
+extract: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds cells/%.spice $(CONFIG)
+	signoff extract $(CONFIG) $*
+
+# Characterisation and models
+lib: $(BUILT_LIB)
+verilog: $(BUILT_VERILOG)
+
+build/lib/sown_ring_%.lib: $(EXTRACTED) $(wildcard char/*.tcl char/templates/*)
+	@mkdir -p build/lib
+	tclsh char/characterise.tcl --corner $* --out $@ $(CELLS)
+
+build/verilog/%.v: build/lib/sown_ring_typ_1p20V_25C.lib char/liberty_to_verilog.tcl
+	@mkdir -p build/verilog
+	tclsh char/liberty_to_verilog.tcl $< $* $@
+
+# Committed views from the build
+views: all
+	cp $(BUILT_LEF) lef/
+	cp $(BUILT_LIB) lib/
+	cp $(BUILT_VERILOG) cells/
+
+# Own tests, then sign-off
+test: all
+	$(MAKE) -C tests
+	signoff run $(CONFIG)
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -14,13 +14,14 @@ image::diffusion_to_rail 0 2 nmos
 image::diffusion_to_rail 0 0 pmos
 image::diffusion_to_rail 0 2 pmos
 
-# Inputs on gate columns
-foreach {gate net} {0 A 1 EN} {
+# Inputs, each on one gate column
+foreach {gate net index} {0 A 1 1 EN 2} {
     image::gate_contact 0 $gate nmos
     image::gate_contact 0 $gate pmos
     lassign [image::gate_point 0 $gate nmos] x bottom
     lassign [image::gate_point 0 $gate pmos] x top
     image::rect m1 [expr {$x - 0.08}] $bottom [expr {$x + 0.08}] $top
+    image::pin $net $index input signal [expr {$x - 0.08}] $bottom [expr {$x + 0.08}] $top
 }
 
 # Output through Metal2
@@ -30,10 +31,6 @@ image::via1 $nx $ny vertical
 image::via1 $px $py horizontal
 image::metal2_path [list $nx $ny $nx $py $px $py]
 
-# Pins
-lassign [image::gate_point 0 0 nmos] ax ay
-lassign [image::gate_point 0 1 nmos] ex ey
-image::pin A 1 input signal [expr {$ax - 0.08}] $ay [expr {$ax + 0.08}] [expr {$ay + 0.68}]
-image::pin EN 2 input signal [expr {$ex - 0.08}] $ey [expr {$ex + 0.08}] [expr {$ey + 0.68}]
+# Output and rail pins
 image::pin Y 3 output signal [expr {$px - 0.13}] [expr {$py - 0.30}] [expr {$px + 0.13}] [expr {$py - 0.10}]
 image::rail_pins $tiles 4

@@ -1,0 +1,172 @@
+Design review
+=============
+
+This table keeps every finding against the sown-ring plan, with its
+failing case, its severity, the fix (or the reason there is none) and
+the test or run that covers it. The status column says whether that
+test runs now or waits for a later part of the library.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 22 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - R1
+     - high
+     - A tracker that races two 8-bit prescalers for six clocks and
+       samples bit 7 finds the bit fallen again after 256 counts. At
+       the slow corner neither request is high at the decision edge,
+       and test never moves.
+     - The tracker is event driven. Each divided edge sets a request
+       register that holds until its acknowledge.
+     - block gate-level test with ring A faster, ring B faster and
+       equal rings; handshake bench
+     - waits for the tracker block
+   * - R2
+     - high
+     - test moves once per eight clocks, where it must move on every
+       counter clock.
+     - The counter is clocked by each granted event.
+     - block gate-level test counts one step per counter clock
+     - waits for the tracker block
+   * - R3
+     - high
+     - Magic's pSD, grown 0.18 um around p-diffusion, stops 0.12 um
+       inside the cell edge. Two abutting cells leave a 0.24 um gap and
+       a kit neighbour a 0.05 um gap, under pSD.b (0.31 um).
+     - layout/finish_gds.py replaces Magic's pSD by kit-style bands
+       that run 0.07 um past each side.
+     - signoff drc and abutment; the image check compares pSD
+     - covered now
+   * - R4
+     - high
+     - With the NMOS island at y = 0.36 um, the tie's pSD is 0.18 um
+       from the NFET gate (pSD.j, 0.30 um), the gate end cap 0.03 um
+       from the tie Activ (Gat.d, 0.07 um) and 0.10 um from its contacts
+       (Cnt.f, 0.11 um). No width change mends it.
+     - The NMOS island starts at y = 0.48 um, and the row is written
+       down from the rules (doc/image.rst).
+     - signoff drc and abutment on sr_ring_stage_1; doc/image.rst
+     - covered now
+   * - R5
+     - high
+     - At W = 1.00 um the kit's flip-flop topology uses 1.35 times the
+       energy per clock of sg13g2_dfrbp_1, and 1.28 times at 0.94 um,
+       against a limit of 1.30.
+     - W = 0.74 um for every device.
+     - spec rows flop_energy_against_kit and ring_against_kit
+     - the width is drawn now; both rows wait for their benches
+   * - R6
+     - high
+     - A tamper pull-down of image NMOS held on draws about 110 uA, and
+       with a 5 kOhm mesh SENSE sits below the gate threshold, so FLAG
+       sets with the mesh whole.
+     - The pull-up is on only while CHECK is high, and the latch
+       samples SENSE then. Its resistance is at least four times the
+       tie's plus the mesh's.
+     - spec rows tamper_sense_margin, tamper_idle_current,
+       tamper_check_current, tamper_no_false_flag
+     - waits for sr_tamper_latch_1
+   * - R7
+     - high
+     - Without its filter the arbiter's lower grant peaks at 0.32 V in
+       metastability. A mutual-exclusion row judged at half VDD passes,
+       so the planted fault goes unseen.
+     - Row arbiter_exclusive bounds the lower grant's peak at the
+       balance skew to 100 mV, and the fault names that row.
+     - fault arbiter_no_filter must fail spec:arbiter_exclusive
+     - waits for sr_arbiter_1
+   * - R8
+     - medium
+     - A ring stage with A and EN exchanged in both schematic and
+       layout misses the Liberty arcs by more than 5% or 2 ps at only a
+       few grid points, so the arcs check finds it by chance.
+     - Row stage_chain_faster holds EN to Y at 1.05 times A to Y, and
+       the fault names that row.
+     - fault ring_stage_swap_cell must fail spec:stage_chain_faster
+     - waits for the stage bench; the layout-only swap is covered now
+       by fault ring_stage_swap_layout, which must fail lvs
+   * - R9
+     - high
+     - CI on two cores takes at least 81 minutes with one ngspice
+       process per characterisation point, and a mesh cut that reruns
+       the block flow.
+     - The budget is kept in CPU minutes. Each arc runs in one ngspice
+       process with alter loops, and the mesh cut damages only the
+       copy's built GDS.
+     - doc/ci_time.rst, measured with ``taskset -c 0,1``
+     - covered now for the first cell
+   * - R10
+     - high
+     - A grant that passes straight from ring A to ring B keeps the OR
+       of the grants high, so the counter clock never falls and a step
+       is lost, for skews up to 1.1 ns typical and 1.8 ns slow.
+     - The handshake returns to zero: requests reach the arbiter only
+       after the counter clock has been low for its minimum width, and
+       each grant acknowledges on its own clock pulse.
+     - handshake bench and block gate-level test at skews from 0 to
+       2 ns
+     - waits for the tracker block
+   * - R11
+     - high
+     - The flow's timing-driven placement removes the buffers of the
+       direction delay chain, and every change of direction is then
+       counted the old way.
+     - The chain's cells and nets are dont_touch, and STA sizes the
+       chain at the slow corner.
+     - extracted block simulation reports the direction setup margin
+     - waits for the tracker block
+   * - R12
+     - high
+     - The flow's tie fanout repair puts a new tie beside SENSE, and the
+       router joins the two pins directly, so a cut serpentine leaves
+       SENSE tied and FLAG low.
+     - The mesh net is drawn whole as special wiring, the tie and the
+       latch are fixed, and tie fanout repair is skipped.
+     - fault mesh_cut must fail routed; extracted tie-to-SENSE
+       resistance against the drawn serpentine
+     - waits for the tracker block and the tamper latch
+   * - R13
+     - medium
+     - A saturating test counter stops at 63 after about 31 beats of a
+       1% pair, and test no longer moves on every clock.
+     - The test counter wraps modulo 64.
+     - block gate-level test runs past 64 net steps
+     - waits for the tracker block
+
+Findings of the second review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 22 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - S1
+     - high
+     - The rings are placed as mirror images, but the router routes
+       each net on its own. One ring with 1 fF more wire out of about
+       70 fF runs about 1.4% slower on every chip, more than four
+       sigma of the pair's mismatch, so almost every chip gives the
+       same response. The pair rows still pass, because their bench has
+       no block wiring.
+     - The block's extracted simulation must fail when the two rings'
+       frequencies differ by more than 0.1% with equal devices. The
+       rings are to be routed so that one is a translated copy of the
+       other, locked before the rest is routed.
+     - extracted block simulation of puf_tracker
+     - waits for the tracker block; the rule stands in the pending row
+       library:block:puf_tracker

@@ -1,0 +1,57 @@
+# sown-ring
+
+sown-ring is a standard-cell library for IHP SG13G2 in which every
+transistor is the same drawn device (sg13_lv_nmos and sg13_lv_pmos, W =
+0.74 um, L = 0.13 um, from Magic's device generators). Each cell is a
+slice of one fixed transistor image, personalised by contacts and metal
+only. The library serves a ring-oscillator PUF: enable-gated ring
+stages, a cross-coupled arbiter, a reset flip-flop and a tamper latch,
+routed in the tracking-counter block puf_tracker.
+
+## Build and test
+
+On a fresh machine with the tools below, from the repository's root:
+
+    make
+    make test
+
+`make` builds everything from source into build/. `make test` builds,
+runs the project's own tests, and then runs the sign-off command on the
+whole library, `signoff run signoff/sown_ring.toml`. CI runs
+`.ci/run`, which installs the packages that the build uses and then
+calls `make test`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| Magic | the image and the cells from layout/, LEF |
+| KLayout (Python module) | pSD finish of each GDS, the image check |
+| ngspice | characterisation and benches |
+| Tcl 8.6 | the characteriser and the Verilog generator |
+| signoff | the project's sign-off: DRC, abutment, LVS, extraction, LEF, Liberty, arcs, specification rows and planted faults |
+| OpenSTA, Yosys, Icarus Verilog | read the Liberty and Verilog views |
+
+The process kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
+
+## Sign-off
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
+`SIGNOFF OPEN` means that everything that failed stands on the pending
+list in signoff/pending, which CI prints. The specification limits in
+signoff/sown_ring.limits.toml are locked and are never edited here.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| layout/ | image.tcl (the image), cells/CELL.tcl (personalisations), build.tcl, finish_gds.py, check_image.py |
+| cells/ | CELL.spice schematics, CELL.v models |
+| char/ | the characteriser and its deck templates |
+| lef/, lib/ | committed LEF and Liberty views, held equal to the rebuilt ones |
+| signoff/ | sown_ring.toml, the locked limits, the pending list |
+| tests/ | the project's own tests, their cases and the planted faults |
+| doc/ | image.rst, design_review.rst, ci_time.rst |
+
+After a change to a layout or to the characteriser, `make views` copies
+the rebuilt LEF, Liberty and Verilog over the committed ones.

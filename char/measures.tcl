@@ -1,0 +1,210 @@
+# ngspice output, read and checked
+
+namespace eval char {
+    # Lines that make a run worthless
+    variable faults {(?i)\mfailed\M|^\s*error\M|\merror:|timestep too small|simulation\(s\) aborted|no such (vector|variable)|interrupted|\mfatal\M}
+
+    # Share of vdd by which an output may miss its rail at the end of a window
+    # More leaves charging current in the standing current, and so takes energy off the edge
+    variable settled 0.001
+
+    variable arc_keys {ramp window delay1 slew1 level1 supply1 input1 delay2 slew2 level2 supply2 input2}
+    variable real {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
+}
+
+proc char::read_log {path} {
+    if {![file exists $path]} {
+        error "ngspice wrote no log $path"
+    }
+    set file [open $path r]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+# Faults and the closing line
+proc char::check_text {text what} {
+    variable faults
+    foreach line [split $text \n] {
+        if {[regexp $faults $line]} {
+            error "$what: ngspice reports: [string trim $line]"
+        }
+    }
+    if {![regexp -line {^characterised\s*$} $text]} {
+        error "$what: the ngspice output is cut short"
+    }
+}
+
+proc char::fields {line what} {
+    set fields [dict create]
+    foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
+        if {![regexp {^(\w+)=(.*)$} $word -> key value]} {
+            error "$what: unreadable line: $line"
+        }
+        dict set fields $key $value
+    }
+    return $fields
+}
+
+proc char::number {fields key what} {
+    variable real
+    if {![dict exists $fields $key]} {
+        error "$what: $key is missing"
+    }
+    set value [dict get $fields $key]
+    if {![regexp $real $value]} {
+        error "$what: $key is not a number ($value)"
+    }
+    return $value
+}
+
+# Points of an arc
+proc char::arc_points {text what slews loads} {
+    variable arc_keys
+    check_text $text $what
+    set points [dict create]
+    foreach line [split $text \n] {
+        if {![string match "point *" $line]} {
+            continue
+        }
+        set fields [fields $line $what]
+        foreach key {slew load} {
+            if {![dict exists $fields $key]} {
+                error "$what: a point has no $key: $line"
+            }
+        }
+        set at [list [lsearch -exact $slews [dict get $fields slew]] [lsearch -exact $loads [dict get $fields load]]]
+        if {-1 in $at} {
+            error "$what: a point off the grid: $line"
+        }
+        if {[dict exists $points $at]} {
+            error "$what: a point given twice: $line"
+        }
+        set values [dict create]
+        foreach key $arc_keys {
+            dict set values $key [number $fields $key "$what at slew [dict get $fields slew], load [dict get $fields load]"]
+        }
+        dict set points $at $values
+    }
+    set wanted [expr {[llength $slews] * [llength $loads]}]
+    if {[dict size $points] != $wanted} {
+        error "$what: ngspice gave [dict size $points] of $wanted points"
+    }
+    return $points
+}
+
+# Limits on one point
+proc char::check_point {values vdd sense what} {
+    variable settled
+    set ramp [dict get $values ramp]
+    set window [dict get $values window]
+    foreach edge {1 2} input {rise fall} {
+        set output [output_edge $input $sense]
+        set rail [expr {$output eq "rise" ? $vdd : 0.0}]
+        set level [dict get $values level$edge]
+        if {abs($level - $rail) > $settled * $vdd} {
+            error "$what: the output ends its $output at $level V, further than [expr {100 * $settled}]% of vdd from $rail V: it has not settled"
+        }
+        set delay [dict get $values delay$edge]
+        if {$delay <= -$ramp / 2 || $delay >= $window - $ramp / 2} {
+            error "$what: the $output delay $delay s lies outside its window"
+        }
+        set slew [dict get $values slew$edge]
+        if {$slew <= 0 || $slew >= $window} {
+            error "$what: the $output slew $slew s lies outside its window"
+        }
+        set charge [dict get $values input$edge]
+        if {($input eq "rise") != ($charge > 0)} {
+            error "$what: the input $input draws charge $charge C, of the wrong sign"
+        }
+    }
+}
+
+proc char::output_edge {input sense} {
+    if {$sense eq "positive_unate"} {
+        return $input
+    }
+    return [expr {$input eq "rise" ? "fall" : "rise"}]
+}
+
+# Tables in library units: ns, pF, pJ
+proc char::arc_tables {points slews loads vdd sense what} {
+    set tables [dict create]
+    foreach key {cell_rise cell_fall rise_transition fall_transition rise_power fall_power input_rise input_fall} {
+        dict set tables $key {}
+    }
+    for {set slew_at 0} {$slew_at < [llength $slews]} {incr slew_at} {
+        set rows [dict create]
+        for {set load_at 0} {$load_at < [llength $loads]} {incr load_at} {
+            set values [dict get $points [list $slew_at $load_at]]
+            check_point $values $vdd $sense "$what at slew [lindex $slews $slew_at], load [lindex $loads $load_at]"
+            set load [lindex $loads $load_at]
+            foreach edge {1 2} input {rise fall} {
+                set output [output_edge $input $sense]
+                dict lappend rows cell_$output [expr {[dict get $values delay$edge] * 1e9}]
+                dict lappend rows ${output}_transition [expr {[dict get $values slew$edge] * 1e9}]
+
+                # Energy from the supply, less the load's CV2 where the supply charges it
+                set energy [expr {[dict get $values supply$edge] * $vdd}]
+                if {$output eq "rise"} {
+                    set energy [expr {$energy - $load * $vdd * $vdd}]
+                }
+                dict lappend rows ${output}_power [expr {$energy * 1e12}]
+                dict lappend tables input_$input [expr {abs([dict get $values input$edge]) / $vdd * 1e12}]
+            }
+        }
+        dict for {key row} $rows {
+            dict lappend tables $key $row
+        }
+    }
+    return $tables
+}
+
+# Leakage of every input state
+proc char::leakage_states {text what inputs} {
+    check_text $text $what
+    set states [dict create]
+    foreach line [split $text \n] {
+        if {![string match "state *" $line]} {
+            continue
+        }
+        set fields [fields $line $what]
+        set state {}
+        foreach input $inputs {
+            if {![dict exists $fields $input] || [dict get $fields $input] ni {0 1}} {
+                error "$what: a state without a level of $input: $line"
+            }
+            lappend state [dict get $fields $input]
+        }
+        if {[dict exists $states $state]} {
+            error "$what: a state given twice: $line"
+        }
+        set power [number $fields power "$what in state $state"]
+        if {$power <= 0} {
+            error "$what: the leakage in state $state is $power W, not above zero"
+        }
+        dict set states $state $power
+    }
+    set wanted [expr {1 << [llength $inputs]}]
+    if {[dict size $states] != $wanted} {
+        error "$what: ngspice gave [dict size $states] of $wanted states"
+    }
+    return $states
+}
+
+# Mean, least and greatest
+proc char::spread {values} {
+    set least [lindex $values 0]
+    set greatest $least
+    set sum 0.0
+    foreach value $values {
+        if {$value < $least} {
+            set least $value
+        }
+        if {$value > $greatest} {
+            set greatest $value
+        }
+        set sum [expr {$sum + $value}]
+    }
+    return [list [expr {$sum / [llength $values]}] $least $greatest]
+}

@@ -1,0 +1,75 @@
+* @TITLE@
+.lib cornerMOSlv.lib @SECTION@
+.include @NETLIST@
+.temp @TEMP@
+
+* Input: a straight ramp up from time 0, then down after settling, each 20% to 80% in one slew
+.param vdd=@VDD@ slew=@SLEW@ load=@LOAD@
+.param ramp={slew/0.6} settle={@SETTLE_BASE@+@SETTLE_PER_FARAD@*load}
+v@INPUT@ @INPUT@ 0 pwl(0 0 {ramp} {vdd} {ramp+settle} {vdd} {2*ramp+settle} 0)
+@SOURCES@
+
+* Cell and load
+@INSTANCE@
+cload @OUTPUT@ 0 {load}
+@OTHER_LOADS@
+.option klu method=gear reltol=1e-3 chgtol=1e-16
+
+.control
+set num_threads=1
+let char_low = 0.2 * @VDD@
+let char_mid = 0.5 * @VDD@
+let char_high = 0.8 * @VDD@
+foreach slew @SLEWS@
+  foreach load @LOADS@
+    * Windows, and a step short of the faster of the input and output edges
+    setplot const
+    let char_ramp = $slew / 0.6
+    let char_end1 = char_ramp + @SETTLE_BASE@ + @SETTLE_PER_FARAD@ * $load
+    let char_end2 = 2 * char_end1
+    let char_edge = @EDGE_BASE@ + @EDGE_PER_FARAD@ * $load
+    let char_step = (char_ramp + char_edge - abs(char_ramp - char_edge)) / 2 / @STEPS_PER_EDGE@
+    let char_stop = char_end2 + 2 * char_step
+    alterparam slew = $slew
+    alterparam load = $load
+    reset
+    tran $&char_step $&char_stop 0 $&char_step
+
+    * Input rising
+    meas tran char_in1 when v(@INPUT@)=$&char_mid rise=1
+    meas tran char_mid1 when v(@OUTPUT@)=$&char_mid @FIRST@=1
+    meas tran char_low1 when v(@OUTPUT@)=$&char_low @FIRST@=1
+    meas tran char_high1 when v(@OUTPUT@)=$&char_high @FIRST@=1
+    meas tran char_level1 find v(@OUTPUT@) at=$&char_end1
+    meas tran char_supply_sum1 integ i(v@POWER@) from=0 to=$&char_end1
+    meas tran char_supply_end1 find i(v@POWER@) at=$&char_end1
+    meas tran char_input_sum1 integ i(v@INPUT@) from=0 to=$&char_end1
+    meas tran char_input_end1 find i(v@INPUT@) at=$&char_end1
+
+    * Input falling
+    meas tran char_in2 when v(@INPUT@)=$&char_mid td=$&char_end1 fall=1
+    meas tran char_mid2 when v(@OUTPUT@)=$&char_mid td=$&char_end1 @SECOND@=1
+    meas tran char_low2 when v(@OUTPUT@)=$&char_low td=$&char_end1 @SECOND@=1
+    meas tran char_high2 when v(@OUTPUT@)=$&char_high td=$&char_end1 @SECOND@=1
+    meas tran char_level2 find v(@OUTPUT@) at=$&char_end2
+    meas tran char_supply_sum2 integ i(v@POWER@) from=$&char_end1 to=$&char_end2
+    meas tran char_supply_end2 find i(v@POWER@) at=$&char_end2
+    meas tran char_input_sum2 integ i(v@INPUT@) from=$&char_end1 to=$&char_end2
+    meas tran char_input_end2 find i(v@INPUT@) at=$&char_end2
+
+    * Charges beyond the standing currents
+    let char_delay1 = char_mid1 - char_in1
+    let char_slew1 = abs(char_high1 - char_low1)
+    let char_supply1 = char_end1 * char_supply_end1 - char_supply_sum1
+    let char_input1 = char_end1 * char_input_end1 - char_input_sum1
+    let char_delay2 = char_mid2 - char_in2
+    let char_slew2 = abs(char_high2 - char_low2)
+    let char_supply2 = char_end1 * char_supply_end2 - char_supply_sum2
+    let char_input2 = char_end1 * char_input_end2 - char_input_sum2
+    echo "point slew=$slew load=$load ramp=$&char_ramp window=$&char_end1 delay1=$&char_delay1 slew1=$&char_slew1 level1=$&char_level1 supply1=$&char_supply1 input1=$&char_input1 delay2=$&char_delay2 slew2=$&char_slew2 level2=$&char_level2 supply2=$&char_supply2 input2=$&char_input2"
+    destroy all
+  end
+end
+echo "characterised"
+.endc
+.end

@@ -1,0 +1,5 @@
+# Characteriser tests
+
+.PHONY: all
+all:
+	bash run.sh

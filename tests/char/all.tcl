@@ -1,7 +1,8 @@
 # Characteriser tests
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here harness.tcl]
+source [file join $here .. harness.tcl]
+test::setup char
 source [file join $test::root char characterise.tcl]
 source [file join $test::root char liberty_to_verilog.tcl]
 file delete -force $test::scratch

@@ -1,22 +1,33 @@
-# Test harness of the characteriser
+# Test harness
 
 namespace eval test {
     variable passed 0
     variable failed 0
-    variable root [file normalize [file join [file dirname [info script]] .. ..]]
-    variable scratch [file join $root build tests char]
+    variable label test
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable scratch [file join $root build tests test]
+}
+
+# Name of the suite, which labels its lines and its files
+proc test::setup {name} {
+    variable label
+    variable root
+    variable scratch
+    set label $name
+    set scratch [file join $root build tests $name]
 }
 
 # One case, which passes when its body runs without error
 proc test::case {name body} {
+    variable label
     variable passed
     variable failed
     if {[catch {uplevel #0 $body} message]} {
         incr failed
-        puts "char: FAIL $name: $message"
+        puts "$label: FAIL $name: $message"
     } else {
         incr passed
-        puts "char: ok   $name"
+        puts "$label: ok   $name"
     }
     flush stdout
 }
@@ -47,7 +58,8 @@ proc test::near {got wanted share} {
 # Fixtures and scratch files
 proc test::fixture {name} {
     variable root
-    file join $root tests cases char $name
+    variable label
+    file join $root tests cases $label $name
 }
 
 proc test::text {path} {
@@ -71,8 +83,9 @@ proc test::scratch {args} {
 }
 
 proc test::summary {} {
+    variable label
     variable passed
     variable failed
-    puts "char: $passed passed, $failed failed"
+    puts "$label: $passed passed, $failed failed"
     exit [expr {$failed > 0}]
 }

@@ -27,6 +27,5 @@ The measurement gates nothing.
 
 In that run the characteriser took about 45 s of the wall time. Each
 corner ran its two arcs as two ngspice processes at once, of 21 s to
-24 s each, and the corners ran one after the other. The
-the slowest sign-off checks were abutment (39 s), arcs (31 s) and drc
+24 s each, and the corners ran one after the other. The slowest sign-off checks were abutment (39 s), arcs (31 s) and drc
 (28 s).

@@ -110,11 +110,18 @@ Building a cell
 ---------------
 
 ``make cells`` runs ``layout/build.tcl`` in Magic for each cell. It
-draws the bare image of the cell's width (``image::cell``), sources the
-personalisation ``layout/cells/CELL.tcl``, flattens the result, and
-writes the raw GDS and the LEF. ``layout/finish_gds.py`` then draws the
-pSD bands. A cell named ``sr_image_N`` is the bare image of N tiles,
-which the image check compares against.
+draws the bare image of the cell's width (``image::cell N``, which
+places N copies of ``image::tile``), sources the personalisation
+``layout/cells/CELL.tcl``, flattens the result, and writes the raw GDS
+and the LEF. ``layout/finish_gds.py`` then draws the pSD bands. A cell
+named ``sr_image_N`` is the bare image of N tiles, which the image check
+compares against.
+
+Magic's ``lef write`` lists under each pin all the geometry of its net
+on the layers that the kit's Magic technology names for LEF. An input
+pin therefore carries its gate poly (GatPoly, a masterslice layer of the
+technology LEF) beside its Metal1, and Y carries its Metal2 beside its
+two Metal1 pieces. A router reaches every signal pin on Metal1.
 
 The image check
 ---------------

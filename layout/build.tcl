@@ -28,7 +28,8 @@ if {[regexp {^sr_image_([0-9]+)$} $cell -> tiles]} {
 puts "build: $cell, $tiles tiles"
 
 # Image and personalisation in a scratch cell
-image::cell ${cell}_draft $tiles
+load ${cell}_draft -silent
+image::cell $tiles
 if {$source ne ""} {
     source $source
 }

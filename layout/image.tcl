@@ -21,8 +21,6 @@ namespace eval image {
     variable pad_y {nmos 1.44 pmos 2.12}
     variable diffusion_metal_y {nmos {0.55 1.15} pmos {2.41 3.01}}
     variable nwell_bottom 1.75
-
-    variable device_cells {}
 }
 
 # Rectangle in microns
@@ -49,11 +47,13 @@ proc image::device_parameters {} {
         guard 0 doports 0]
 }
 
-# Place both islands of one tile
-proc image::devices {tile} {
+# One tile: both islands, their gate pads and bones
+proc image::tile {tile} {
     variable tile_width
     variable nmos_origin
     variable pmos_origin
+    variable gate_x
+    variable pad_y
     set x0 [expr {$tile * $tile_width}]
 
     # Let the generator draw each island at its origin
@@ -63,17 +63,9 @@ proc image::devices {tile} {
         magic::gencell sg13g2::sg13_lv_$kind ${kind}_$tile \
             {*}[image::device_parameters]
     }
-}
-
-# Gate pads and bones of one tile
-proc image::pads {tile} {
-    variable tile_width
-    variable gate_x
-    variable pad_y
-    set x0 [expr {$tile * $tile_width}]
 
     # Paint a 0.30 um pad over each gate end; the gate extension
-    # reaches into the pad, so the pad is also the bone.
+    # reaches 0.11 um into the pad, so the pad is also the bone.
     foreach gx $gate_x {
         foreach row {nmos pmos} {
             image::square poly [expr {$x0 + $gx}] [dict get $pad_y $row] 0.30
@@ -81,20 +73,16 @@ proc image::pads {tile} {
     }
 }
 
-# Bare image of N tiles
-proc image::cell {name tiles} {
+# Bare image of N tiles in the edit cell
+proc image::cell {tiles} {
     variable tile_width
     variable row_height
     variable nwell_bottom
     set width [expr {$tiles * $tile_width}]
 
-    load $name -silent
-    box values 0 0 0 0
-
-    # Islands and pads
+    # Tiles
     for {set tile 0} {$tile < $tiles} {incr tile} {
-        image::devices $tile
-        image::pads $tile
+        image::tile $tile
     }
 
     # Well as the kit's cells draw it
@@ -107,13 +95,6 @@ proc image::cell {name tiles} {
     # Rails
     image::rect m1 0 -0.22 $width 0.22
     image::rect m1 0 [expr {$row_height - 0.22}] $width [expr {$row_height + 0.22}]
-
-    # Abutment box and LEF properties
-    box values 0 0 ${width}um ${row_height}um
-    property FIXED_BBOX [box values]
-    property LEFclass CORE
-    property LEFsite CoreSite
-    property LEFsymmetry "X Y"
 }
 
 # Personalisation helpers
@@ -122,7 +103,6 @@ proc image::cell {name tiles} {
 
 # Tie contacts under both rails
 proc image::tie_contacts {tiles} {
-    variable tile_width
     variable row_height
     set sites [expr {$tiles * 4}]
 
@@ -136,11 +116,7 @@ proc image::tie_contacts {tiles} {
 
 # Contact on a gate pad, with Metal1 end caps left and right
 proc image::gate_contact {tile gate row} {
-    variable tile_width
-    variable gate_x
-    variable pad_y
-    set x [expr {$tile * $tile_width + [lindex $gate_x $gate]}]
-    set y [dict get $pad_y $row]
+    lassign [image::gate_point $tile $gate $row] x y
     image::square pc $x $y 0.16
     image::rect m1 [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}]
 }

@@ -18,14 +18,14 @@ The measurement gates nothing.
      - wall time
      - CPU time (user + system)
      - verdict
-   * - 24fd1a4
+   * - b07d36f
      - image, sr_ring_stage_1 with LEF, Liberty at typ and slow, own
        tests, signoff run
-     - 1 min 46 s
-     - 3 min 01 s
+     - 1 min 48 s
+     - 3 min 10 s
      - SIGNOFF OPEN, through pending rows only
 
-In that run the characteriser took about 45 s of the wall time. Each
-corner ran its two arcs as two ngspice processes at once, of 21 s to
-24 s each, and the corners ran one after the other. The slowest sign-off checks were abutment (39 s), arcs (31 s) and drc
-(28 s).
+In that run the characteriser took about 48 s of the wall time. Each
+corner ran its two arcs as two ngspice processes at once, and the
+corners ran one after the other. The sign-off checks that took longest
+were abutment (37 s), arcs (36 s), drc (35 s) and logic (35 s).

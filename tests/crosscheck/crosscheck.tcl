@@ -118,6 +118,16 @@ proc crosscheck::gate_capacitance {} {
     return [expr {$total * 1e12}]
 }
 
+# Word for one comparison, counting failures in the caller
+proc crosscheck::verdict {agrees counter} {
+    upvar 1 $counter failed
+    if {$agrees} {
+        return pass
+    }
+    incr failed
+    return FAIL
+}
+
 proc crosscheck::main {liberty log} {
     variable cell
     variable related
@@ -133,12 +143,7 @@ proc crosscheck::main {liberty log} {
     set listed [table_value $library $cell $related $table $slew_index $load_index]
     set simulated [expr {[measured $log crosscheck_delay] * 1e9}]
     set error [expr {100.0 * ($listed - $simulated) / $simulated}]
-    if {[within $listed $simulated $delay_tolerance]} {
-        set status pass
-    } else {
-        set status FAIL
-        incr failed
-    }
+    set status [verdict [within $listed $simulated $delay_tolerance] failed]
     puts [format "crosscheck: %s %s %s from %s \[%d\]\[%d\]: Liberty %.4f ns, independent deck %.4f ns, %+.2f%%" \
         $status $cell $table $related $slew_index $load_index $listed $simulated $error]
 
@@ -146,12 +151,7 @@ proc crosscheck::main {liberty log} {
     set hand [gate_capacitance]
     foreach pin {A EN} {
         set listed [pin_capacitance $library $cell $pin]
-        if {[within $listed $hand $capacitance_tolerance]} {
-            set status pass
-        } else {
-            set status FAIL
-            incr failed
-        }
+        set status [verdict [within $listed $hand $capacitance_tolerance] failed]
         puts [format "crosscheck: %s %s pin %s capacitance: Liberty %.2f fF, gate oxide %.2f fF, ratio %.2f" \
             $status $cell $pin [expr {$listed * 1e3}] [expr {$hand * 1e3}] [expr {$listed / $hand}]]
     }

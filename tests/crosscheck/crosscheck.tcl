@@ -105,6 +105,11 @@ proc crosscheck::within {value reference tolerance} {
 }
 
 # Oxide capacitance of one NMOS and one PMOS gate, in pF
+#
+# Expect the Liberty figure somewhat below this. Below threshold the
+# channel holds only depletion charge, and the pin's wiring and the
+# drain overlap, doubled as the output swings the other way, give back
+# only part of it.
 proc crosscheck::gate_capacitance {} {
     variable oxide_thickness
     variable permittivity

@@ -1,7 +1,7 @@
 # Characteriser of sown-ring cells
 
 set char_folder [file dirname [file normalize [info script]]]
-foreach part {data decks runs measures liberty} {
+foreach part {files data decks runs measures liberty} {
     source [file join $char_folder $part.tcl]
 }
 
@@ -165,11 +165,7 @@ proc char::main {arguments} {
     # Liberty
     set library [dict get $setup library]_$corner_name
     set out [dict get $options out]
-    file mkdir [file dirname $out]
-    set file [open $out.part w]
-    puts -nonewline $file [liberty_text $library $corner $setup $sources $cells $measured]
-    close $file
-    file rename -force $out.part $out
+    write_text $out [liberty_text $library $corner $setup $sources $cells $measured]
     puts "characterise: wrote $out"
 }
 

@@ -7,9 +7,7 @@ proc char::evaluate {path commands} {
     if {![file readable $path]} {
         error "cannot read $path"
     }
-    set file [open $path r]
-    set text [read $file]
-    close $file
+    set text [read_text $path]
     set reader [interp create -safe]
     foreach {command target} $commands {
         $reader alias $command {*}$target

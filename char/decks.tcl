@@ -18,9 +18,7 @@ proc char::read_netlist {path cell} {
     if {![file exists $path]} {
         error "netlist $path is missing (make extract writes it)"
     }
-    set file [open $path r]
-    set text [read $file]
-    close $file
+    set text [read_text $path]
     set joined [regsub -all {\n\+} $text " "]
     if {![regexp -nocase -line "^\\.subckt\\s+[regsub -all {\W} $cell {\\&}]\\s+(.*)$" $joined -> words]} {
         error "netlist $path has no .subckt $cell"
@@ -55,9 +53,7 @@ proc char::check_ports {cell description ports} {
 proc char::fill {template values} {
     variable templates
     set path [file join $templates $template]
-    set file [open $path r]
-    set text [read $file]
-    close $file
+    set text [read_text $path]
     set mapping {}
     dict for {key value} $values {
         lappend mapping @$key@ $value
@@ -193,9 +189,7 @@ proc char::prepare_run {folder deck cell netlist_text kit} {
     file delete -force $folder
     file mkdir $folder
     foreach {name text} [list deck.sp $deck $cell.spice $netlist_text] {
-        set file [open [file join $folder $name] w]
-        puts -nonewline $file $text
-        close $file
+        write_text [file join $folder $name] $text
     }
     file copy -force $spiceinit [file join $folder .spiceinit]
 }

@@ -1,5 +1,7 @@
 # Liberty reader
 
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval char {
     variable tokens {}
     variable at 0
@@ -19,9 +21,7 @@ proc char::liberty_read {path} {
     if {![file readable $path]} {
         error "cannot read Liberty $path"
     }
-    set file [open $path r]
-    set text [read $file]
-    close $file
+    set text [read_text $path]
     set tokens [liberty_tokens $text]
     set at 0
     set statement [liberty_statement $path]

@@ -179,12 +179,7 @@ proc char::verilog_main {arguments} {
         error "usage: tclsh char/liberty_to_verilog.tcl LIBERTY CELL OUT"
     }
     lassign $arguments path cell out
-    set text [verilog_model $path $cell]
-    file mkdir [file dirname $out]
-    set file [open $out.part w]
-    puts -nonewline $file $text
-    close $file
-    file rename -force $out.part $out
+    write_text $out [verilog_model $path $cell]
     puts "liberty_to_verilog: wrote $out"
 }
 

@@ -16,10 +16,7 @@ proc char::read_log {path} {
     if {![file exists $path]} {
         error "ngspice wrote no log $path"
     }
-    set file [open $path r]
-    set text [read $file]
-    close $file
-    return $text
+    return [read_text $path]
 }
 
 # Faults and the closing line

@@ -76,9 +76,7 @@ proc crosscheck::measured {path name} {
     if {![file readable $path]} {
         error "cannot read ngspice output $path"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [char::read_text $path]
     set values {}
     foreach line [split $text \n] {
         if {![regexp "^\\s*$name\\s*=\\s*(\\S+)" $line -> value]} continue

@@ -83,6 +83,7 @@ diffusion columns      0.45, 0.96, 1.47       0.55 to 1.15 (NMOS),
                                               2.41 to 3.01 (PMOS)
 tie contacts           0.24 + 0.48 k          0 and 3.78
 free Metal1 track      across the tile        1.70 to 1.86
+input column Metal1    gate centre +/- 0.125  1.36 to 2.20
 =====================  =====================  ===========================
 
 A pad contact's Metal1 has its end caps to the left and right
@@ -118,10 +119,56 @@ named ``sr_image_N`` is the bare image of N tiles, which the image check
 compares against.
 
 Magic's ``lef write`` lists under each pin all the geometry of its net
-on the layers that the kit's Magic technology names for LEF. An input
-pin therefore carries its gate poly (GatPoly, a masterslice layer of the
-technology LEF) beside its Metal1, and Y carries its Metal2 beside its
-two Metal1 pieces. A router reaches every signal pin on Metal1.
+on the layers that the kit's Magic technology names for LEF.
+``layout/build.tcl`` writes the abstract with ``-nomaster``, which
+leaves out the gate poly, and then moves every pin shape that is not
+Metal1 into OBS. Each pin is therefore a set of Metal1 rectangles, as in
+the kit's LEF, and Y's Metal2 is an obstruction.
+
+Pins
+----
+
+A router lands a Via1 on each signal pin. The platform's Via1 landings
+are 0.29 by 0.21 um of Metal1 (Via1_XX, Via1_XY) or 0.21 by 0.29 um
+(Via1_YX, Via1_YY), with Metal2 of 0.29 by 0.20 um or 0.20 by 0.29 um.
+Every personalisation keeps these rules.
+
+* Each signal pin's Metal1 holds a whole Via1_YX or Via1_YY landing. An
+  input is a gate column (``image::input_column``), 0.25 um wide from
+  the NMOS pad to the PMOS pad.
+* Any Metal2 that the cell draws keeps the Metal2 space, 0.21 um, from
+  the Metal2 of at least one landing on every signal pin. Because the
+  cell's own Metal2 is an obstruction in LEF, this holds for the pin
+  that the Metal2 belongs to as well.
+
+A wider input column of 0.29 um would also hold Via1_XX and Via1_XY
+landings whole, but it adds coupling to Y. In sr_ring_stage_1, Y's
+wiring extracts at 0.628 fF with 0.25 um columns, against 0.629 fF in
+the first layout, whose Metal2 blocked pin A. A build of the same
+layout with 0.29 um columns gave 0.636 fF. Each figure is the sum of
+the capacitors on Y's pieces in the netlist that ``signoff extract``
+writes.
+
+The landings that the rules leave free in sr_ring_stage_1 are these
+(x and y of the landing's centre, in the cell).
+
+=====  ===========================  ======================================
+pin    landing                      what keeps it clear
+=====  ===========================  ======================================
+A      Via1_YY, x 0.705,            Y's Metal2 ends at x 0.395, 0.21 um
+       y 1.505 to 2.055             from the landing's Metal2
+EN     any, x 1.215,                no Metal2 below y 2.455
+       y 1.505 to 2.055
+Y      Via1_YX, x 0.45, y 0.695     Y's leg Metal2 starts at y 1.01,
+                                    0.215 um above the landing's
+=====  ===========================  ======================================
+
+``tests/pinaccess`` holds every row cell to the rules in OpenROAD's
+detailed router. It places each cell between kit cells in rows of both
+orientations, runs the router's pin access, and fails on any signal pin
+without an access point. ``tests/lefpins`` compares each LEF pin's
+DIRECTION and USE with the schematic's ports and the Liberty pin
+directions. ``make test`` runs both before sign-off.
 
 The image check
 ---------------

@@ -3,6 +3,67 @@
 # Usage: magic -dnull -noconsole -rcfile <kit magicrc> layout/build.tcl CELL OUTDIR
 # A cell named sr_image_N is the bare image of N tiles.
 
+# Metal1 ports only
+#
+# Move every pin shape on another layer into OBS, as the kit's LEF has
+# its pins. Magic writes all of a pin's net on the routing layers.
+proc metal1_ports {path cell} {
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    # Sort port and obstruction shapes by layer
+    set kept {}
+    set moved [dict create]
+    set section ""
+    set layer ""
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            PORT - OBS {
+                set section [lindex $words 0]
+                set layer ""
+                if {$section eq "OBS"} {
+                    continue
+                }
+            }
+            LAYER {
+                set layer [lindex $words 1]
+                if {$section eq "OBS" || ($section eq "PORT" && $layer ne "Metal1")} {
+                    continue
+                }
+            }
+            RECT - POLYGON {
+                if {$section eq "OBS" || ($section eq "PORT" && $layer ne "Metal1")} {
+                    dict lappend moved $layer $line
+                    continue
+                }
+            }
+            END {
+                if {$section eq "OBS"} {
+                    set section ""
+                    continue
+                }
+                if {[lindex $words 1] eq $cell && [dict size $moved] > 0} {
+                    lappend kept "  OBS"
+                    foreach name [lsort [dict keys $moved]] {
+                        set shapes [dict get $moved $name]
+                        lappend kept "      LAYER $name ;" {*}[lsort -unique $shapes]
+                    }
+                    lappend kept "  END"
+                }
+                set section ""
+            }
+        }
+        lappend kept $line
+    }
+
+    # Rewrite the abstract
+    set handle [open $path w]
+    puts -nonewline $handle [join $kept \n]
+    close $handle
+}
+
 set cell [lindex $argv end-1]
 set outdir [lindex $argv end]
 source [file join [file dirname [info script]] image.tcl]
@@ -54,7 +115,8 @@ puts "build: wrote $outdir/$cell.raw.gds"
 
 # Abstract for place and route
 if {$source ne ""} {
-    lef write $cell.lef
+    lef write $cell.lef -nomaster
+    metal1_ports $cell.lef $cell
     puts "build: wrote $outdir/$cell.lef"
 }
 quit -noprompt

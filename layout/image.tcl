@@ -21,6 +21,9 @@ namespace eval image {
     variable pad_y {nmos 1.44 pmos 2.12}
     variable diffusion_metal_y {nmos {0.55 1.15} pmos {2.41 3.01}}
     variable nwell_bottom 1.75
+
+    # Input column Metal1, wide enough for a whole Via1 landing
+    variable input_width 0.25
 }
 
 # Rectangle in microns
@@ -137,6 +140,24 @@ proc image::diffusion_point {tile column row} {
     lassign [dict get $diffusion_metal_y $row] bottom top
     return [list [expr {$tile * $tile_width + [lindex $diffusion_x $column]}] \
         [expr {($bottom + $top) / 2.0}]]
+}
+
+# Input on a gate column
+#
+# Contact both pads and join them by a Metal1 column that holds a whole
+# Via1 landing (Via1_YX or Via1_YY, 0.21 by 0.29 um) anywhere between
+# the pads.
+proc image::input_column {tile gate} {
+    variable input_width
+    foreach row {nmos pmos} {
+        image::gate_contact $tile $gate $row
+    }
+    lassign [image::gate_point $tile $gate nmos] x bottom
+    lassign [image::gate_point $tile $gate pmos] x top
+    set half [expr {$input_width / 2.0}]
+    set column [list [expr {$x - $half}] [expr {$bottom - 0.08}] [expr {$x + $half}] [expr {$top + 0.08}]]
+    image::rect m1 {*}$column
+    return $column
 }
 
 # Metal1 from a diffusion column to its rail

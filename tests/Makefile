@@ -3,11 +3,12 @@
 SHELL := /bin/bash
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 ROOT := $(abspath ..)
+export FLOW_HOME ?= /opt/orfs/flow
 CELLS := sr_ring_stage_1
 
-.PHONY: all image image-check char crosscheck
+.PHONY: all image image-check pinaccess pinaccess-check lefpins lefpins-check char crosscheck
 
-all: image-check image char crosscheck
+all: image-check image pinaccess-check pinaccess lefpins-check lefpins char crosscheck
 
 # Image rule on every built cell
 image-check:
@@ -18,6 +19,29 @@ image-check:
 image:
 	@echo "tests: image check cases"
 	cd $(ROOT) && $(PYTHON) tests/image/test_check_image.py build/gds tests/cases/image build/tests/image
+
+# Router's pin access on every built cell, beside kit cells
+pinaccess-check:
+	@echo "tests: pin access check on built cells"
+	cd $(ROOT) && PIN_ACCESS_LEFS="$(foreach cell,$(CELLS),build/lef/$(cell).lef)" PIN_ACCESS_WORK=build/pinaccess \
+		openroad -no_splash -exit -no_init layout/check_pin_access.tcl
+
+# Pin access check against its cases
+pinaccess:
+	@echo "tests: pin access check cases"
+	$(MAKE) -C pinaccess
+
+# LEF pins on every built cell, against each built Liberty
+lefpins-check:
+	@echo "tests: LEF pin check on built cells"
+	cd $(ROOT) && for liberty in build/lib/*.lib; do \
+		tclsh layout/check_lef_pins.tcl $$liberty $(foreach cell,$(CELLS),build/lef/$(cell).lef cells/$(cell).spice) || exit 1; \
+	done
+
+# LEF pin check against damaged copies
+lefpins:
+	@echo "tests: LEF pin check cases"
+	$(MAKE) -C lefpins
 
 # Characteriser
 char:

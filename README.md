@@ -31,6 +31,7 @@ calls `make test`.
 | Tcl 8.6 | the characteriser and the Verilog generator |
 | signoff | the project's sign-off: DRC, abutment, LVS, extraction, LEF, Liberty, arcs, specification rows and planted faults |
 | OpenSTA, Yosys, Icarus Verilog | read the Liberty and Verilog views |
+| OpenROAD | the pin access test, with the ihp-sg13g2 platform of OpenROAD-flow-scripts under `$FLOW_HOME` |
 
 The process kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
 
@@ -45,7 +46,7 @@ signoff/sown_ring.limits.toml are locked and are never edited here.
 
 | path | contents |
 |---|---|
-| layout/ | image.tcl (the image), cells/CELL.tcl (personalisations), build.tcl, finish_gds.py, check_image.py |
+| layout/ | image.tcl (the image), cells/CELL.tcl (personalisations), build.tcl, finish_gds.py, and the checks check_image.py, check_pin_access.tcl, check_lef_pins.tcl |
 | cells/ | CELL.spice schematics, CELL.v models |
 | char/ | the characteriser and its deck templates |
 | lef/, lib/ | committed LEF and Liberty views, held equal to the rebuilt ones |

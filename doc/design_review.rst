@@ -170,3 +170,168 @@ Findings of the second review
      - extracted block simulation of puf_tracker
      - waits for the tracker block; the rule stands in the pending row
        library:block:puf_tracker
+   * - S2
+     - high
+     - A request reaches the arbiter only while the counter clock is
+       low, so the grant falls one gate delay after the clock rises,
+       whether or not the request register has cleared. A short
+       acknowledge can leave the register set, and when the gate
+       reopens the same ring edge is granted and counted again.
+     - Four-phase handshake. The clock holds back only a request that
+       is not granted, a granted request stays at the arbiter until its
+       own register has cleared, and the acknowledge lasts until the
+       register's output falls. The handshake bench and the gate-level
+       test fail on an extra step as well as on a lost one.
+     - block gate-level test at skews from 0 to 2 ns; handshake bench
+     - waits for the tracker block; the rule stands in the pending row
+       sown_ring:spec:counter_clock_*
+   * - S3
+     - high
+     - The counter clock rows can pass on a shorter loop than the block
+       has. The delay chain runs twice per event, so a chain 0.6 ns
+       longer in the block than in the bench turns 2.4 ns (417 MHz)
+       into 3.6 ns (278 MHz), below the 400 MHz limit.
+     - The handshake bench is the block's own event path, with the
+       ready gate, the routed chain length and the routed wire loads.
+       The extracted block simulation holds 1 over its loop time to the
+       same limits (T5).
+     - handshake bench; extracted block simulation
+     - waits for the tracker block; the rule stands in the pending rows
+       sown_ring:spec:counter_clock_* and library:block:puf_tracker
+   * - S4
+     - medium
+     - The CI budget counts the 30 mismatch samples of pair_spread and
+       pair_balance once, though the rows name no corner, and uses a
+       sample time measured before layout.
+     - Partly wrong. A probe configuration with one row of
+       samples = 3 over both corners made signoff 1.6c run
+       typ_sample_1 to typ_sample_3 and no slow sample, so the samples
+       run once. The sample time is right to question: a sample
+       simulates about ten periods from a set initial state, and
+       doc/ci_time.rst records the time measured on the extracted
+       netlists.
+     - doc/ci_time.rst, with the pair bench
+     - waits for the pair bench
+
+Findings of the review of the changed tracker plan
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 22 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - T1
+     - high
+     - Blockages over the ring areas shut out the one tie-high net that
+       synthesis maps for every tied EN pin and for the request
+       registers' D pins, so detailed routing fails. A net with one
+       driver cannot have identical shapes in both rings.
+     - Each ring is a template with its own tie-high cell and EN
+       wiring. ``enable`` enters at the same relative stub, and the
+       first prescaler stage sits outside the blockage.
+     - routed check of puf_tracker
+     - waits for the tracker block
+   * - T2
+     - high
+     - One femtofarad on one node slows a 15-stage ring by about 1.3%,
+       so the 0.1% offset limit is about 0.08 fF. 0.34 um of a routed
+       neighbour at minimum Metal2 space, four Metal4 crossings, a
+       power strap's via stack over one ring only or a mesh segment
+       each exceed it.
+     - A blockage on every routing layer with a 2 um halo, a grounded
+       guard in the template, the mesh kept out of the halos, and a
+       translation by an even number of rows or a multiple of the
+       75.6 um strap pitch.
+     - extracted block simulation, offset at most 0.1%
+     - waits for the tracker block
+   * - T3
+     - high
+     - The budget gives 20 CPU minutes to characterisation, but a
+       constraint point of a flip-flop costs 0.3 to 1 s of ngspice
+       whether or not it shares a process, so the flip-flop alone could
+       take 46 to 65 CPU minutes at two corners.
+     - Fewer points. Constraint tables are 4 x 4 as the kit's, each
+       bisection takes about eight steps in a window that the previous
+       point narrows, and transient windows are short. The budget line
+       is measured with the flip-flop.
+     - doc/ci_time.rst with the flip-flop's characterisation time
+     - waits for sr_dffr_1
+   * - T4
+     - medium
+     - CI routes the block before the sequential cells exist, so on a
+       clean checkout the flow stops on a LEF cell with no GDS, and the
+       delay chain's STA has no Liberty for the flip-flop.
+     - CI builds the layout, GDS, LEF and extraction of every cell
+       first. The block uses the committed Liberty of every cell, which
+       the rebuilt check holds equal to the one built later in the run.
+     - CI on a clean clone
+     - waits for the tracker block
+   * - T5
+     - medium
+     - The block's rings deliver at most two events per prescaled
+       period, so its event rate can never reach 400 or 250 MHz, and a
+       limit on it fails every run.
+     - The block's figure is 1 over the loop time from a request to the
+       return of ready, for the later event of a simultaneous pair.
+     - extracted block simulation
+     - waits for the tracker block
+
+Findings on sr_ring_stage_1 in use
+----------------------------------
+
+These came from using the first cell as a library user would, in a
+placed block and through the views.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 22 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - U1
+     - high
+     - The detailed router found no access point on pin A of any
+       stage in a placed block of 30 stages, and global routing stopped
+       with DRT-0073. Y's Metal2 ran 0.01 to 0.055 um from the Metal2 of
+       every Via1 landing on A, where the Metal2 space is 0.21 um.
+     - Y's Metal2 runs at x 0.195 to 0.395, left of A, from a Via1 on a
+       Metal1 leg. Each input is a 0.25 um column that holds a whole
+       Via1 landing. LEF pins are Metal1 only. doc/image.rst states the
+       pin rules for every personalisation.
+     - tests/pinaccess, on every row cell beside kit cells in both row
+       orientations; it must fail on the first layout's LEF
+     - covered now
+   * - U2
+     - medium
+     - Port A's use changed from signal to power in the
+       personalisation gives a LEF with USE POWER on input A. Only the
+       rebuilt check sees it, so ``make views`` would commit it, and
+       the sign-off lef check does not compare a pin's use or direction
+       with the other views.
+     - A LEF pin check holds each pin's DIRECTION and USE to the
+       schematic's ports and the Liberty pin directions, with VDD as
+       power and VSS as ground.
+     - tests/lefpins, on every cell; it must fail on a copy with A as
+       USE POWER
+     - covered now
+   * - U3
+     - medium
+     - A kit cell that a bench compares against is extracted with
+       capacitors only, while the library's cells are extracted with
+       RC, so the comparison favours the kit cell.
+     - Each such kit cell has a [[cell]] entry with parasitics = "rc".
+       signoff then also judges it in logic, liberty and arcs as if it
+       were a library cell, and those items stand in 'tool:' rows of
+       signoff/pending.
+     - ring, flop and toggle benches, which compare against the kit
+     - the extraction is set now; the benches come later

@@ -30,6 +30,9 @@ proc char::run_all {runs jobs seconds kit {report {}}} {
 
     # Set PDK, which the kit's start-up file reads
     set ::env(PDK) $kit
+
+    # Hold each ngspice process to one thread
+    set ::env(OMP_NUM_THREADS) 1
     while {[dict size $running] < $jobs && [llength $waiting]} {
         start_next $seconds $report
     }

@@ -24,8 +24,18 @@ The measurement gates nothing.
      - 1 min 48 s
      - 3 min 10 s
      - SIGNOFF OPEN, through pending rows only
+   * - 8708302
+     - repaired sr_ring_stage_1, pin access and LEF pin checks with
+       their cases, kit cells extracted with RC
+     - 2 min 47 s
+     - 3 min 59 s
+     - SIGNOFF OPEN, through pending rows only
 
-In that run the characteriser took about 48 s of the wall time. Each
+In the run of b07d36f the characteriser took about 48 s of the wall time. Each
 corner ran its two arcs as two ngspice processes at once, and the
 corners ran one after the other. The sign-off checks that took longest
 were abutment (37 s), arcs (36 s), drc (35 s) and logic (35 s).
+
+The pin access check and its ten cases, added in 8708302, run OpenROAD
+with one thread, one run after another. In a run of their two make
+targets outside CI they took 36 s of wall time together.

@@ -309,7 +309,11 @@ placed block and through the views.
        Via1 landing. LEF pins are Metal1 only. doc/image.rst states the
        pin rules for every personalisation.
      - tests/pinaccess, on every row cell beside kit cells in both row
-       orientations; it must fail on the first layout's LEF
+       orientations; it must fail on the first layout's LEF. A probe
+       block of two 15-stage rings of the repaired cell in
+       OpenROAD-flow-scripts, kept out of the repository, finished
+       detailed routing with no violation and no pin without an access
+       point.
      - covered now
    * - U2
      - medium

@@ -19,7 +19,9 @@ proc char::read_netlist {path cell} {
         error "netlist $path is missing (make extract writes it)"
     }
     set text [read_text $path]
-    set joined [regsub -all {\n\+} $text " "]
+
+    # Drop comment lines before joining + lines, as ngspice allows comments between them
+    set joined [regsub -all {\n\+} [regsub -all -line {^\*.*\n} $text ""] " "]
     if {![regexp -nocase -line "^\\.subckt\\s+[regsub -all {\W} $cell {\\&}]\\s+(.*)$" $joined -> words]} {
         error "netlist $path has no .subckt $cell"
     }

@@ -3,6 +3,7 @@
 # Usage: tclsh layout/check_lef_pins.tcl LIBERTY CELL.lef CELL.spice [CELL.lef CELL.spice ...]
 
 source [file join [file dirname [file normalize [info script]]] .. char liberty_reader.tcl]
+source [file join [file dirname [file normalize [info script]]] .. char decks.tcl]
 
 namespace eval lefpins {
     variable tokens {}
@@ -286,52 +287,16 @@ proc lefpins::read_lef {file} {
 }
 
 # Schematic: ports of the cell's .subckt
-# Drop comment lines before joining + lines, as ngspice allows comments between continuation lines
 proc lefpins::read_ports {file cell} {
-    set lines {}
-    foreach line [split [read_file $file schematic] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {[llength $lines] == 0} {
-                error "$file: continuation line before any line"
-            }
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-
-    # Subcircuit line
-    set found {}
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
-            lappend found [lrange $words 2 end]
-        }
-    }
-    if {[llength $found] == 0} {
-        error "schematic $file has no .subckt $cell"
-    }
-    if {[llength $found] > 1} {
+    set text [read_file $file schematic]
+    if {[llength [regexp -all -inline -nocase -line "^\\.subckt\\s+$cell\\M" $text]] > 1} {
         error "schematic $file has .subckt $cell twice"
     }
-
-    # Ports before parameters
-    set ports {}
-    foreach word [lindex $found 0] {
-        if {[string first = $word] >= 0 || [string tolower $word] eq "params:"} {
-            break
+    set ports [dict get [char::read_netlist $file $cell] ports]
+    foreach port $ports {
+        if {[llength [lsearch -all -exact $ports $port]] > 1} {
+            error "schematic $file: .subckt $cell names port $port twice"
         }
-        if {$word in $ports} {
-            error "schematic $file: .subckt $cell names port $word twice"
-        }
-        lappend ports $word
-    }
-    if {[llength $ports] == 0} {
-        error "schematic $file: .subckt $cell has no ports"
     }
     return $ports
 }

@@ -88,6 +88,11 @@ test::case "ports on a continuation line are read" {
     char::check_ports sr_ring_stage_1 $ring [dict get $netlist ports]
 }
 
+test::case "ports past a comment between continuation lines are read" {
+    set netlist [char::read_netlist [test::fixture netlist_commented.spice] sr_ring_stage_1]
+    test::equal [dict get $netlist ports] {A EN Y VDD VSS}
+}
+
 test::case "a netlist with other ports fails" {
     set netlist [char::read_netlist [test::fixture netlist_other_ports.spice] sr_ring_stage_1]
     test::fails "pin EN is not a port" {char::check_ports sr_ring_stage_1 $ring [dict get $netlist ports]}

@@ -6,9 +6,9 @@ ROOT := $(abspath ..)
 export FLOW_HOME ?= /opt/orfs/flow
 CELLS := sr_ring_stage_1
 
-.PHONY: all image image-check pinaccess pinaccess-check lefpins lefpins-check char crosscheck
+.PHONY: all image image-check pinaccess pinaccess-check lefpins lefpins-check char crosscheck benches
 
-all: image-check image pinaccess-check pinaccess lefpins-check lefpins char crosscheck
+all: image-check image pinaccess-check pinaccess lefpins-check lefpins char crosscheck benches
 
 # Image rule on every built cell
 image-check:
@@ -52,3 +52,8 @@ char:
 crosscheck:
 	@echo "tests: Liberty against an independent deck and a hand calculation"
 	$(MAKE) -C crosscheck
+
+# Ring frequency from Liberty, the ring bench's own check
+benches:
+	@echo "tests: ring frequency from Liberty"
+	cd $(ROOT) && tclsh tests/benches/test_ring_liberty.tcl

@@ -18,7 +18,7 @@ EXTRACTED := $(addprefix build/extracted/,$(addsuffix .spice,$(CELLS)))
 BUILT_LIB := $(addprefix build/lib/sown_ring_,$(addsuffix .lib,$(CORNERS)))
 BUILT_VERILOG := $(addprefix build/verilog/,$(addsuffix .v,$(CELLS)))
 
-.PHONY: all cells lef extract lib verilog views test signoff clean
+.PHONY: all cells lef extract lib verilog views test signoff doc clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -75,6 +75,10 @@ test: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# Datasheet figures from the last signoff run
+doc:
+	tclsh doc/histogram.tcl build/signoff/sown_ring/spec build/doc/pair_histogram.svg
 
 clean:
 	rm -rf build

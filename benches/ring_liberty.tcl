@@ -10,7 +10,7 @@
 # voltage and temperature are SIGNOFF_VDD and SIGNOFF_TEMP.
 
 set ring_folder [file dirname [file normalize [info script]]]
-foreach part {files liberty_reader liberty_to_verilog} {
+foreach part {files measures liberty_reader liberty_to_verilog} {
     source [file join $ring_folder .. char $part.tcl]
 }
 
@@ -26,29 +26,6 @@ namespace eval ring {
     variable settled 1e-7
 
     variable real {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
-}
-
-# Figure printed by the bench, once or with equal values
-proc ring::figure {path name} {
-    variable real
-    if {![file readable $path]} {
-        error "cannot read bench output $path"
-    }
-    set values {}
-    foreach line [split [char::read_text $path] \n] {
-        if {![regexp "^\\s*$name\\s*=\\s*(.*?)\\s*$" $line -> value]} continue
-        if {![regexp $real $value]} {
-            error "$path: $name is '$value', not a number"
-        }
-        lappend values $value
-    }
-    if {![llength $values]} {
-        error "$path: no figure $name"
-    }
-    if {[llength [lsort -unique -real $values]] != 1} {
-        error "$path: $name has differing values [join $values {, }]"
-    }
-    return [lindex $values 0]
 }
 
 # Liberty of the corner, by nominal voltage and temperature
@@ -77,16 +54,6 @@ proc ring::corner_liberty {paths vdd temperature} {
     return [lindex $found 0]
 }
 
-# One group by kind and name
-proc ring::group {parent kind name} {
-    foreach child [char::liberty_groups $parent $kind] {
-        if {[lindex [dict get $child names] 0] eq $name} {
-            return $child
-        }
-    }
-    error "no $kind ($name)"
-}
-
 # Table of the arc as axes and rows
 proc ring::arc_table {library kind} {
     variable cell
@@ -95,7 +62,8 @@ proc ring::arc_table {library kind} {
     variable real
     set what "$cell $kind from $input"
     set found {}
-    foreach timing [char::liberty_groups [group [group $library cell $cell] pin $output] timing] {
+    set pin [char::liberty_group [char::liberty_group $library cell $cell] pin $output]
+    foreach timing [char::liberty_groups $pin timing] {
         if {[char::liberty_attribute $timing related_pin] ne $input} continue
         lappend found {*}[char::liberty_groups $timing $kind]
     }
@@ -181,7 +149,8 @@ proc ring::prediction {library} {
     variable iterations
     variable settled
     variable real
-    set load [char::liberty_attribute [group [group $library cell $cell] pin $input] capacitance]
+    set pin [char::liberty_group [char::liberty_group $library cell $cell] pin $input]
+    set load [char::liberty_attribute $pin capacitance]
     if {![regexp $real $load] || $load <= 0} {
         error "$cell pin $input has no capacitance"
     }
@@ -222,7 +191,7 @@ proc ring::agrees {measured predicted} {
 
 proc ring::main {log liberty} {
     variable tolerance
-    set measured [figure $log freq_ghz]
+    set measured [char::printed_figure $log freq_ghz]
     if {$measured <= 0} {
         error "bench frequency $measured GHz is not positive"
     }
@@ -235,6 +204,8 @@ proc ring::main {log liberty} {
         [expr {[dict get $ring rise] * 1e3}] [expr {[dict get $ring fall] * 1e3}]]
 
     # Report as figures, then judge
+    # Keep "=" out of every other line, since signoff reads each
+    # "name = value" line of a post script as a figure.
     puts [format "liberty_freq_ghz = %.6g" $predicted]
     puts [format "liberty_error_pct = %.4g" [expr {100.0 * ($predicted - $measured) / $measured}]]
     if {![agrees $measured $predicted]} {

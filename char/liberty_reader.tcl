@@ -123,3 +123,13 @@ proc char::liberty_attribute {group key} {
     }
     return ""
 }
+
+# One group by kind and name
+proc char::liberty_group {parent kind name} {
+    foreach child [liberty_groups $parent $kind] {
+        if {[lindex [dict get $child names] 0] eq $name} {
+            return $child
+        }
+    }
+    error "no $kind ($name)"
+}

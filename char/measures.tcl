@@ -12,6 +12,31 @@ namespace eval char {
     variable real {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
 }
 
+# Figure printed as "name = value", once or with equal values
+# A .meas line may go on with its own "key= value" pairs, such as targ
+# and trig, and nothing else.
+proc char::printed_figure {path name} {
+    variable real
+    if {![file readable $path]} {
+        error "cannot read ngspice output $path"
+    }
+    set values {}
+    foreach line [split [read_text $path] \n] {
+        if {![regexp "^\\s*$name\\s*=\\s*(\\S*)(.*)$" $line -> value rest]} continue
+        if {![regexp $real $value] || ![regexp {^(\s+\w+=\s*\S+)*\s*$} $rest]} {
+            error "$path: $name is '[string trim $value$rest]', not a number"
+        }
+        lappend values $value
+    }
+    if {![llength $values]} {
+        error "$path: no figure $name"
+    }
+    if {[llength [lsort -unique -real $values]] != 1} {
+        error "$path: $name has differing values [join $values {, }]"
+    }
+    return [lindex $values 0]
+}
+
 proc char::read_log {path} {
     if {![file exists $path]} {
         error "ngspice wrote no log $path"

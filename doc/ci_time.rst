@@ -30,6 +30,12 @@ The measurement gates nothing.
      - 2 min 47 s
      - 3 min 59 s
      - SIGNOFF OPEN, through pending rows only
+   * - 5df655f
+     - ring, stage and pair benches, 30 mismatch samples, the
+       consistent input swap fault
+     - 8 min 26 s
+     - 15 min 23 s
+     - SIGNOFF OPEN, through pending rows only
 
 In the run of b07d36f the characteriser took about 48 s of the wall time. Each
 corner ran its two arcs as two ngspice processes at once, and the
@@ -39,3 +45,9 @@ were abutment (37 s), arcs (36 s), drc (35 s) and logic (35 s).
 The pin access check and its ten cases, added in 8708302, run OpenROAD
 with one thread, one run after another. In a run of their two make
 targets outside CI they took 36 s of wall time together.
+
+In the run of 5df655f the spec check took 370 s of the wall time. Its
+30 mismatch samples of the pair bench ran at the typical corner only,
+and took 19 s each on average (16 s to 25 s, two at a time), 9 min 39 s
+of CPU time in all. That sample time replaces the 24 s measured before
+layout in the budget of the plan.

@@ -63,7 +63,10 @@ Findings on the plan
        against a limit of 1.30.
      - W = 0.74 um for every device.
      - spec rows flop_energy_against_kit and ring_against_kit
-     - the width is drawn now; both rows wait for their benches
+     - ring_against_kit is covered now. In the signoff run in CI at
+       commit 5df655f the ring ran 1.045 times as fast as the kit's at
+       typ and 1.051 times at slow, with 0.79 times its energy per
+       period. flop_energy_against_kit waits for sr_dffr_1
    * - R6
      - high
      - A tamper pull-down of image NMOS held on draws about 110 uA, and
@@ -91,9 +94,10 @@ Findings on the plan
        few grid points, so the arcs check finds it by chance.
      - Row stage_chain_faster holds EN to Y at 1.05 times A to Y, and
        the fault names that row.
-     - fault ring_stage_swap_cell must fail spec:stage_chain_faster
-     - waits for the stage bench; the layout-only swap is covered now
-       by fault ring_stage_swap_layout, which must fail lvs
+     - fault ring_stage_swap_cell must fail spec:stage_chain_faster;
+       fault ring_stage_swap_layout must fail lvs
+     - covered now. In the signoff run in CI at commit 5df655f the
+       stage gave 1.110 at both corners, and the swapped copy 0.900
    * - R9
      - high
      - CI on two cores takes at least 81 minutes with one ngspice
@@ -211,7 +215,8 @@ Findings of the second review
        doc/ci_time.rst records the time measured on the extracted
        netlists.
      - doc/ci_time.rst, with the pair bench
-     - waits for the pair bench
+     - covered now. In the CI run of commit 5df655f signoff ran 30
+       samples, all at typ, at 19 s each on two cores
 
 Findings of the review of the changed tracker plan
 --------------------------------------------------
@@ -339,3 +344,40 @@ placed block and through the views.
        signoff/pending.
      - ring, flop and toggle benches, which compare against the kit
      - the extraction is set now; the benches come later
+
+Findings of the ring benches
+----------------------------
+
+These came from writing and running the ring, stage and pair benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 22 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - V1
+     - medium
+     - In ngspice's control language, ``let a_faster = a_freq >
+       b_freq`` sends the output of ``let`` to a file named b_freq, so
+       a_faster took ring A's frequency, about 9.3e8, and pair_balance
+       read that as the share of samples with ring A faster.
+     - The pair bench compares with ``gt``.
+     - spec row pair_balance, whose upper bound of 0.8 fails any
+       figure that is not a share
+     - covered now
+   * - V2
+     - low
+     - With the time step left to ngspice's error control under a
+       20 ps limit, the ring bench gave a frequency 1.8% below a run
+       limited to 1 ps at typ.
+     - The ring and pair benches limit the step to 5 ps, which moved
+       the frequency by 0.1% from the 1 ps run at a quarter of its
+       run time.
+     - no test sees an error of 1.8%. The step comparison was a set
+       of runs of the ring deck outside signoff (doc/cells.rst)
+     - fixed, with no test

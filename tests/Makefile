@@ -6,9 +6,9 @@ ROOT := $(abspath ..)
 export FLOW_HOME ?= /opt/orfs/flow
 CELLS := sr_ring_stage_1
 
-.PHONY: all image image-check pinaccess pinaccess-check lefpins lefpins-check char crosscheck benches
+.PHONY: all image image-check pinaccess pinaccess-check lefpins lefpins-check char crosscheck benches doc
 
-all: image-check image pinaccess-check pinaccess lefpins-check lefpins char crosscheck benches
+all: image-check image pinaccess-check pinaccess lefpins-check lefpins char crosscheck benches doc
 
 # Image rule on every built cell
 image-check:
@@ -57,3 +57,8 @@ crosscheck:
 benches:
 	@echo "tests: ring frequency from Liberty"
 	cd $(ROOT) && tclsh tests/benches/test_ring_liberty.tcl
+
+# Mismatch histogram from signoff's pair bench
+doc:
+	@echo "tests: mismatch histogram"
+	cd $(ROOT) && tclsh tests/doc/test_histogram.tcl

@@ -33,27 +33,37 @@ proc typical_prediction {} {
 
 # Bench output
 test::case "the frequency is read from a ring bench log" {
-    test::equal [ring::figure [test::fixture ring_slow.out] freq_ghz] 5.8021612703e-01
+    test::equal [char::printed_figure [test::fixture ring_slow.out] freq_ghz] 5.8021612703e-01
 }
 
 test::case "a missing bench log fails" {
-    test::fails "cannot read" {ring::figure [test::fixture ring_absent.out] freq_ghz}
+    test::fails "cannot read" {char::printed_figure [test::fixture ring_absent.out] freq_ghz}
 }
 
 test::case "a log without the frequency fails" {
-    test::fails "no figure freq_ghz" {ring::figure [test::fixture ring_no_figure.out] freq_ghz}
+    test::fails "no figure freq_ghz" {char::printed_figure [test::fixture ring_no_figure.out] freq_ghz}
 }
 
 test::case "a garbled frequency fails" {
-    test::fails "not a number" {ring::figure [test::fixture ring_garbled.out] freq_ghz}
+    test::fails "not a number" {char::printed_figure [test::fixture ring_garbled.out] freq_ghz}
 }
 
 test::case "a log cut after the name fails" {
-    test::fails "not a number" {ring::figure [test::fixture ring_cut.out] freq_ghz}
+    test::fails "not a number" {char::printed_figure [test::fixture ring_cut.out] freq_ghz}
+}
+
+test::case "a frequency followed by a word fails" {
+    set path [test::write [test::scratch unit.out] "freq_ghz = 0.93 GHz\n"]
+    test::fails "not a number" {char::printed_figure $path freq_ghz}
+}
+
+test::case "a figure followed by key= pairs is read" {
+    set path [test::write [test::scratch pairs.out] "ours_charge = -8.17434e-13 from=  5.27080e-09 to=  2.25058e-08\n"]
+    test::equal [char::printed_figure $path ours_charge] -8.17434e-13
 }
 
 test::case "two different frequencies fail" {
-    test::fails "differing values" {ring::figure [test::fixture ring_differing.out] freq_ghz}
+    test::fails "differing values" {char::printed_figure [test::fixture ring_differing.out] freq_ghz}
 }
 
 # Liberty of the corner

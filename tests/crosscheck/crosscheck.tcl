@@ -6,7 +6,9 @@
 # from the characteriser: one delay from an independent ngspice deck at a
 # grid point, and the input capacitance from the devices' gate area.
 
-source [file join [file dirname [info script]] .. .. char liberty_reader.tcl]
+foreach part {liberty_reader measures} {
+    source [file join [file dirname [info script]] .. .. char $part.tcl]
+}
 
 namespace eval crosscheck {
     # Grid point of the independent deck: A falling, Y rising
@@ -27,19 +29,9 @@ namespace eval crosscheck {
     variable capacitance_tolerance 0.30
 }
 
-# One group by kind and name
-proc crosscheck::group {parent kind name} {
-    foreach child [char::liberty_groups $parent $kind] {
-        if {[lindex [dict get $child names] 0] eq $name} {
-            return $child
-        }
-    }
-    error "no $kind ($name)"
-}
-
 # Table entry of one arc
 proc crosscheck::table_value {library cell related table row column} {
-    set output [group [group $library cell $cell] pin Y]
+    set output [char::liberty_group [char::liberty_group $library cell $cell] pin Y]
     foreach timing [char::liberty_groups $output timing] {
         if {[char::liberty_attribute $timing related_pin] ne $related} continue
         foreach values [char::liberty_groups $timing $table] {
@@ -64,34 +56,12 @@ proc crosscheck::table_value {library cell related table row column} {
 
 # Input pin capacitance
 proc crosscheck::pin_capacitance {library cell pin} {
-    set value [char::liberty_attribute [group [group $library cell $cell] pin $pin] capacitance]
+    set group [char::liberty_group [char::liberty_group $library cell $cell] pin $pin]
+    set value [char::liberty_attribute $group capacitance]
     if {![string is double -strict $value]} {
         error "$cell pin $pin has no capacitance"
     }
     return $value
-}
-
-# Figure printed by ngspice's .meas, in seconds
-proc crosscheck::measured {path name} {
-    if {![file readable $path]} {
-        error "cannot read ngspice output $path"
-    }
-    set text [char::read_text $path]
-    set values {}
-    foreach line [split $text \n] {
-        if {![regexp "^\\s*$name\\s*=\\s*(\\S+)" $line -> value]} continue
-        if {![string is double -strict $value]} {
-            error "$path: $name is '$value', not a number"
-        }
-        lappend values $value
-    }
-    if {[llength $values] == 0} {
-        error "$path: no figure $name"
-    }
-    if {[llength [lsort -unique -real $values]] != 1} {
-        error "$path: $name has differing values $values"
-    }
-    return [lindex $values 0]
 }
 
 # Relative agreement with a reference
@@ -144,7 +114,7 @@ proc crosscheck::main {liberty log} {
 
     # Delay at the deck's grid point
     set listed [table_value $library $cell $related $table $slew_index $load_index]
-    set simulated [expr {[measured $log crosscheck_delay] * 1e9}]
+    set simulated [expr {[char::printed_figure $log crosscheck_delay] * 1e9}]
     set error [expr {100.0 * ($listed - $simulated) / $simulated}]
     set status [verdict [within $listed $simulated $delay_tolerance] failed]
     puts [format "crosscheck: %s %s %s from %s \[%d\]\[%d\]: Liberty %.4f ns, independent deck %.4f ns, %+.2f%%" \

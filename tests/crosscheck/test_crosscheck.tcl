@@ -9,27 +9,27 @@ test::setup crosscheck
 
 # Ngspice output
 test::case "a delay is read in seconds" {
-    test::equal [crosscheck::measured [test::fixture delay_good.out] crosscheck_delay] 4.280891e-10
+    test::equal [char::printed_figure [test::fixture delay_good.out] crosscheck_delay] 4.280891e-10
 }
 
 test::case "a missing output file fails" {
-    test::fails "cannot read" {crosscheck::measured [test::fixture delay_absent.out] crosscheck_delay}
+    test::fails "cannot read" {char::printed_figure [test::fixture delay_absent.out] crosscheck_delay}
 }
 
 test::case "a failed measure fails" {
-    test::fails "not a number" {crosscheck::measured [test::fixture delay_failed.out] crosscheck_delay}
+    test::fails "not a number" {char::printed_figure [test::fixture delay_failed.out] crosscheck_delay}
 }
 
 test::case "an output without the figure fails" {
-    test::fails "no figure" {crosscheck::measured [test::fixture delay_missing.out] crosscheck_delay}
+    test::fails "no figure" {char::printed_figure [test::fixture delay_missing.out] crosscheck_delay}
 }
 
 test::case "a cut output fails" {
-    test::fails "not a number" {crosscheck::measured [test::fixture delay_cut.out] crosscheck_delay}
+    test::fails "not a number" {char::printed_figure [test::fixture delay_cut.out] crosscheck_delay}
 }
 
 test::case "two different values of the figure fail" {
-    test::fails "differing values" {crosscheck::measured [test::fixture delay_differing.out] crosscheck_delay}
+    test::fails "differing values" {char::printed_figure [test::fixture delay_differing.out] crosscheck_delay}
 }
 
 # Liberty

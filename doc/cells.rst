@@ -1,0 +1,233 @@
+Cells
+=====
+
+This datasheet gives the figures that make each sown-ring cell worth
+using, side by side with the kit's nearest cell. Every figure of a bench
+comes from the extracted netlists (signoff extract, with RC) and names
+the run that made it.
+
+sr_ring_stage_1
+---------------
+
+The ring stage is a two-input NAND, Y = !(A & EN), on one tile of the
+fixed image. You build a ring oscillator by chaining Y to A of the next
+stage and holding EN high on every stage but one. The enable of that
+one stage starts and stops the ring.
+
+A drives the NMOS next to Y and EN the NMOS next to VSS, so the chain
+input sees the faster arc and the static enable the slower one. If you
+swap the two inputs, the ring runs slower and the stage fails the
+specification row stage_chain_faster.
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - use
+   * - A
+     - input
+     - chain input, from the stage before
+   * - EN
+     - input
+     - enable, high to run
+   * - Y
+     - output
+     - to A of the next stage
+   * - VDD, VSS
+     - supply
+     - Metal1 rails
+
+Against sg13g2_nand2_1
+~~~~~~~~~~~~~~~~~~~~~~
+
+Both cells take the same area. The kit's PMOS is 1.12 um wide against
+the image's 0.74 um, so the kit cell drives a rising edge harder but
+loads the stage before it more.
+
+.. list-table:: sr_ring_stage_1 and sg13g2_nand2_1
+   :header-rows: 1
+
+   * - figure
+     - sr_ring_stage_1, typ
+     - sg13g2_nand2_1, typ
+     - sr_ring_stage_1, slow
+     - sg13g2_nand2_1, slow
+     - source
+   * - area (um2)
+     - 7.26
+     - 7.26
+     - 7.26
+     - 7.26
+     - Liberty
+   * - chain input to Y at a fanout of one (ps)
+     - 34.6
+     - 36.1
+     - 55.7
+     - 58.4
+     - stage bench
+   * - enable to Y at a fanout of one (ps)
+     - 38.5
+     - 38.5
+     - 61.9
+     - 62.4
+     - stage bench
+   * - input capacitance, chain input (fF)
+     - 2.66
+     - 2.89
+     - 2.56
+     - 2.72
+     - Liberty
+   * - input capacitance, enable (fF)
+     - 2.54
+     - 2.98
+     - 2.44
+     - 2.79
+     - Liberty
+   * - 15-stage ring frequency (GHz)
+     - 0.933
+     - 0.893
+     - 0.580
+     - 0.552
+     - ring bench
+   * - energy per ring period (fJ)
+     - 110.1
+     - 139.3
+     - 88.3
+     - 111.7
+     - ring bench
+   * - leakage, mean of the input states (pW)
+     - 59.1
+     - 81.2
+     - 229.9
+     - 316.2
+     - Liberty
+
+For sg13g2_nand2_1, A is the chain input and B the enable. The corners
+are typ (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C).
+
+The bench figures come from the signoff run in CI at commit 5df655f
+(spec/ring, spec/stage). The Liberty figures of sr_ring_stage_1 come
+from the committed Liberty of that commit, which the project's
+characteriser wrote from the same extracted netlist. Those of
+sg13g2_nand2_1 come from the kit's own Liberty at each corner, which
+the kit characterised by its own method, so compare them with that in
+mind.
+
+.. list-table:: Specification rows of that run
+   :header-rows: 1
+
+   * - row
+     - limit
+     - typ
+     - slow
+   * - ring_frequency_typ, ring_frequency_slow (GHz)
+     - at least 0.65 at typ, 0.40 at slow
+     - 0.933
+     - 0.580
+   * - ring_against_kit
+     - at least 0.95
+     - 1.045
+     - 1.051
+   * - ring_against_kit_stretch
+     - at least 1.05, gates nothing
+     - 1.045, missed
+     - 1.051
+   * - ring_energy_against_kit
+     - at most 1.25
+     - 0.791
+     - 0.790
+   * - stage_chain_faster
+     - at least 1.05
+     - 1.110
+     - 1.110
+
+Ring frequency from Liberty
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After each run of the ring bench, benches/ring_liberty.tcl predicts the
+ring's frequency from the Liberty tables of A to Y. It loads each stage
+with the capacitance of pin A, finds the slews at which the ring repeats
+itself, and takes 1 / (15 x (rise delay + fall delay)). The run fails
+when the prediction and the bench differ by more than 15%.
+
+.. list-table:: Prediction against the bench, same run
+   :header-rows: 1
+
+   * - corner
+     - load (fF)
+     - slews, rise and fall (ps)
+     - delays, rise and fall (ps)
+     - prediction (GHz)
+     - bench (GHz)
+     - difference
+   * - typ
+     - 2.66
+     - 29.9, 27.8
+     - 35.2, 34.7
+     - 0.954
+     - 0.933
+     - +2.3%
+   * - slow
+     - 2.56
+     - 46.6, 45.7
+     - 57.3, 57.2
+     - 0.582
+     - 0.580
+     - +0.4%
+
+Two rings under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pair bench runs two 15-stage rings of sr_ring_stage_1, started by
+one enable, under the kit's mismatch models. Each of the 30 samples has
+its own fixed seed and runs at the typical corner only. The figure is
+the frequency difference of ring A over ring B, over their mean, in
+percent.
+
+.. list-table:: Mismatch, same run
+   :header-rows: 1
+
+   * - figure
+     - value
+     - limit
+   * - sigma of the frequency difference (pair_spread)
+     - 0.732%
+     - at least 0.30%
+   * - share of samples with ring A faster (pair_balance)
+     - 0.567, 17 of 30
+     - 0.2 to 0.8
+
+To draw the histogram of the samples, run ``make doc`` after a signoff
+run. It reads spec/values.csv and each sample's run log from the
+signoff folder, checks that the samples give the statistics that
+signoff reported, and writes build/doc/pair_histogram.svg.
+
+How the figures are made
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: Benches
+   :header-rows: 1
+
+   * - bench
+     - circuit
+     - figures
+   * - benches/ring.sp
+     - a 15-stage ring of each cell, stage 0 on an enable that rises
+       at 0.1 ns, the other enables high; one supply for each ring
+     - frequency and supply energy over periods 3 to 13 at stage 14,
+       and their ratios, ours over the kit's
+   * - benches/stage.sp
+     - the input driven by a stage of the same cell, Y loaded by one
+       stage, which is itself loaded by one
+     - mean of the rise and fall delays at half the supply, from A and
+       from EN (B for the kit cell)
+   * - benches/pair.sp
+     - two rings of sr_ring_stage_1 on one enable
+     - frequency difference over periods 3 to 13, and which ring is
+       faster
+
+The ring and pair benches limit the time step to 5 ps. In runs of the
+ring deck at typ outside signoff, a 1 ps limit raised the frequency by
+0.1%, and a 20 ps limit, which leaves the step to ngspice's error
+control, lowered it by 1.7%. The stage bench limits the step to 1 ps.

@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG := signoff/sown_ring.toml
 
 # Library contents
-CELLS := sr_ring_stage_1
+CELLS := sr_ring_stage_1 sr_arbiter_1
 IMAGES := sr_image_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 
@@ -76,9 +76,10 @@ test: all
 signoff: all
 	signoff run $(CONFIG)
 
-# Datasheet figures from the last signoff run
-doc:
+# Datasheet figures: the mismatch histogram of the last signoff run, the arbiter's sweep
+doc: build/extracted/sr_arbiter_1.spice
 	tclsh doc/histogram.tcl build/signoff/sown_ring/spec build/doc/pair_histogram.svg
+	PDK_ROOT=$(PDK_ROOT) tclsh doc/arbiter_sweep.tcl build/extracted/sr_arbiter_1.spice build/doc --corner typ
 
 clean:
 	rm -rf build

@@ -71,7 +71,7 @@ proc char::prepare_runs {cells netlists setup corner_name work} {
         set ports [dict get $netlists $cell ports]
         set base [file join $work $corner_name $cell]
         foreach arc [dict get $description arcs] {
-            set part [dict get $arc from]_[dict get $arc to]
+            set part [string map {: _ = ""} [arc_name $arc]]
             set deck [arc_deck $cell $description $arc $corner_name $corner $setup $cell.spice $ports]
             prepare_run [file join $base $part] $deck $cell $text [dict get $setup kit]
             lappend runs [dict create name $cell/$part folder [file join $base $part] cell $cell arc $arc]
@@ -101,9 +101,10 @@ proc char::collect {runs outcomes cells setup vdd} {
             set text [read_log $log]
             if {[dict exists $run arc]} {
                 set arc [dict get $run arc]
-                set points [arc_points $text $log $slews $loads]
-                dict set measured $cell arcs [dict get $arc from]:[dict get $arc to] \
-                    [arc_tables $points $slews $loads $vdd [dict get $arc sense] $log]
+                set edges [arc_edges $arc]
+                set points [arc_points $text $log $slews $loads $edges]
+                dict set measured $cell arcs [arc_name $arc] \
+                    [arc_tables $points $slews $loads $vdd [dict get $arc sense] $log $edges]
             } else {
                 dict set measured $cell leakage [leakage_states $text $log [dict get $cells $cell inputs]]
             }

@@ -49,7 +49,7 @@ proc char::check_cell {name description} {
         error "cell $name: the description is not a list of keys and values"
     }
     foreach key [dict keys $description] {
-        if {$key ni $keys} {
+        if {$key ni $keys && $key ne "state"} {
             error "cell $name: unknown key $key"
         }
     }
@@ -100,13 +100,41 @@ proc char::check_cell {name description} {
         }
     }
 
+    # State of a cell that holds a decision
+    set nodes {}
+    if {[dict exists $description state]} {
+        set nodes [check_state $name [dict get $description state] $inputs]
+    }
+    dict for {output function} $functions {
+        if {[llength $nodes] && $function ni $nodes} {
+            error "cell $name: output $output follows $function, which is no state node of $nodes"
+        }
+    }
+
     # Arcs and side inputs
+    set names {}
     foreach arc [dict get $description arcs] {
         foreach key {from to sense side} {
             if {![dict exists $arc $key]} {
                 error "cell $name: arc $arc has no $key"
             }
         }
+        foreach key [dict keys $arc] {
+            if {$key ni {from to sense side edges}} {
+                error "cell $name: arc $arc has an unknown key $key"
+            }
+        }
+        if {[dict exists $arc edges] && [dict get $arc edges] ni {{rise fall} fall}} {
+            error "cell $name: arc edges [dict get $arc edges] are not \"rise fall\" or \"fall\""
+        }
+        if {[dict exists $arc edges] && ![llength $nodes]} {
+            error "cell $name: only a cell with state has an arc of one edge"
+        }
+        set arc_name [arc_name $arc]
+        if {$arc_name in $names} {
+            error "cell $name: arc $arc_name is described twice"
+        }
+        lappend names $arc_name
         set from [dict get $arc from]
         if {$from ni $inputs} {
             error "cell $name: arc from $from, which is no input"
@@ -133,6 +161,75 @@ proc char::check_cell {name description} {
         }
     }
     return $description
+}
+
+# Name of an arc, with its side levels
+proc char::arc_name {arc} {
+    set name [dict get $arc from]:[dict get $arc to]
+    dict for {input level} [dict get $arc side] {
+        append name :$input=$level
+    }
+    return $name
+}
+
+# Edges of the input that an arc measures
+proc char::arc_edges {arc} {
+    if {[dict exists $arc edges]} {
+        return [dict get $arc edges]
+    }
+    return {rise fall}
+}
+
+# State table, as Liberty writes it
+#
+# Each row is input levels (L, H or -), a colon, the present state (L,
+# H or -), a colon, and the next state (L, H, X or N for no change).
+proc char::check_state {name state inputs} {
+    foreach key [dict keys $state] {
+        if {$key ni {nodes table start}} {
+            error "cell $name: state has an unknown key $key"
+        }
+    }
+    foreach key {nodes table start} {
+        if {![dict exists $state $key]} {
+            error "cell $name: state has no $key"
+        }
+    }
+    set nodes [dict get $state nodes]
+    if {![llength $nodes]} {
+        error "cell $name: state has no nodes"
+    }
+    foreach node $nodes {
+        if {$node in $inputs} {
+            error "cell $name: state node $node is also an input"
+        }
+    }
+    set width [expr {[llength $inputs] + 1 + [llength $nodes] + 1 + [llength $nodes]}]
+    foreach row [dict get $state table] {
+        if {[llength $row] != $width} {
+            error "cell $name: state row {$row} has [llength $row] fields, not $width"
+        }
+        set columns [list [lrange $row 0 [expr {[llength $inputs] - 1}]] \
+            [lrange $row [expr {[llength $inputs] + 1}] [expr {[llength $inputs] + [llength $nodes]}]] \
+            [lrange $row end-[expr {[llength $nodes] - 1}] end]]
+        set colons [list [lindex $row [llength $inputs]] [lindex $row [expr {[llength $inputs] + [llength $nodes] + 1}]]]
+        if {$colons ne {: :}} {
+            error "cell $name: state row {$row} does not part its fields by colons"
+        }
+        foreach column $columns allowed {{L H -} {L H -} {L H X N}} {
+            foreach value $column {
+                if {$value ni $allowed} {
+                    error "cell $name: state row {$row} has $value where [join $allowed {, }] may stand"
+                }
+            }
+        }
+    }
+    dict for {node level} [dict get $state start] {
+        if {$level ni {0 1}} {
+            error "cell $name: start level $level of $node is not 0 or 1"
+        }
+    }
+    return $nodes
 }
 
 # Corners and grid

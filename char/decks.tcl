@@ -11,6 +11,10 @@ namespace eval char {
         SETTLE_BASE 0.2e-9 SETTLE_PER_FARAD 5e4
         EDGE_BASE 0.2e-9 EDGE_PER_FARAD 5e3 STEPS_PER_EDGE 40
     }
+
+    # Settle every arc of a cell with state for 0.6 ns, since its output
+    # passes through a second stage that nears the rail slowly
+    variable state_settle_base 0.6e-9
 }
 
 # Netlist
@@ -108,9 +112,16 @@ proc char::arc_deck {cell description arc corner_name corner setup netlist ports
         "$cell $from to $to at $corner_name"]
 
     # Side inputs, supplies and other outputs
+    # An arc of one falling edge raises its high side inputs after the
+    # start, so that the input holds the cell's state first.
+    set release [expr {[arc_edges $arc] eq "fall"}]
     set sources [list [dict get $values SUPPLIES]]
     dict for {input level} [dict get $arc side] {
-        lappend sources "v$input $input 0 {vdd*$level}"
+        if {$release && $level} {
+            lappend sources "v$input $input 0 pwl(0 0 {ramp} {vdd})"
+        } else {
+            lappend sources "v$input $input 0 {vdd*$level}"
+        }
     }
     set others {}
     foreach output [dict get $description outputs] {
@@ -119,11 +130,10 @@ proc char::arc_deck {cell description arc corner_name corner setup netlist ports
         }
     }
 
-    # Output edges
-    if {[dict get $arc sense] eq "negative_unate"} {
-        set edges {fall rise}
-    } else {
-        set edges {rise fall}
+    # Output edges, in the order of the input's
+    set edges {}
+    foreach input [arc_edges $arc] {
+        lappend edges [output_edge $input [dict get $arc sense]]
     }
 
     set slews [deck_index [dict get $setup slews] e-9]
@@ -138,10 +148,16 @@ proc char::arc_deck {cell description arc corner_name corner setup netlist ports
         OTHER_LOADS [join $others \n] \
         POWER [power_port $description] \
         FIRST [lindex $edges 0] \
-        SECOND [lindex $edges 1] \
         SLEWS $slews \
         LOADS $loads]]
-    return [fill arc.sp $values]
+    if {[dict exists $description state]} {
+        variable state_settle_base
+        dict set values SETTLE_BASE $state_settle_base
+    }
+    if {$release} {
+        return [fill arc_release.sp [dict merge $values [dict create SIDE_SETTLE [dict get $timing SETTLE_BASE]]]]
+    }
+    return [fill arc.sp [dict merge $values [dict create SECOND [lindex $edges 1]]]]
 }
 
 # Deck of every input state
@@ -168,6 +184,17 @@ proc char::leakage_deck {cell description corner_name corner netlist ports} {
         lappend state "$input=\$$name"
         lappend power "v($input)*i(v$input)"
     }
+    # Start a cell with state on its given side
+    set nodesets {}
+    if {[dict exists $description state]} {
+        dict for {node level} [dict get $description state start] {
+            lappend nodesets "v(xcell.$node)=[number_text [expr {$level * [dict get $corner vdd]}]]"
+        }
+    }
+    if {[llength $nodesets]} {
+        lappend sources ".nodeset [join $nodesets]"
+    }
+
     dict unset values SUPPLIES
     return [fill leakage.sp [dict merge $values [dict create \
         LEVELS [join $levels] \

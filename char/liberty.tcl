@@ -42,6 +42,32 @@ proc char::when_text {inputs state} {
     return [join $terms &]
 }
 
+# Condition of side levels for SDF, as REQ_B == 1'b0
+proc char::sdf_condition {side} {
+    set terms {}
+    dict for {input level} $side {
+        lappend terms "$input == 1'b$level"
+    }
+    return [join $terms " && "]
+}
+
+# Liberty statetable of a cell with state
+proc char::statetable_text {inputs state} {
+    set rows {}
+    foreach row [dict get $state table] {
+        lappend rows [join $row]
+    }
+    set lines [list "    statetable (\"[join $inputs]\", \"[join [dict get $state nodes]]\") \{"]
+    set last [expr {[llength $rows] - 1}]
+    for {set at 0} {$at <= $last} {incr at} {
+        set head [expr {$at == 0 ? "      table : \"" : "               "}]
+        set end [expr {$at < $last ? ", \\" : "\";"}]
+        lappend lines "$head[lindex $rows $at]$end"
+    }
+    lappend lines "    \}"
+    return $lines
+}
+
 # Header in the kit's units
 proc char::header_text {library corner setup sources} {
     set vdd [number_text [dict get $corner vdd]]
@@ -124,28 +150,50 @@ proc char::cell_text {cell description setup measured} {
             "    \}"
     }
 
+    # State table
+    set stateful [dict exists $description state]
+    if {$stateful} {
+        lappend lines {*}[statetable_text $inputs [dict get $description state]]
+    }
+
     # Outputs
+    # Give a cell with state each arc's side levels, since the same pins
+    # have arcs in more than one state.
     set arcs [dict get $description arcs]
     foreach output [dict get $description outputs] {
-        lappend lines "    pin ($output) \{" \
-            "      direction : output;" \
-            "      function : \"[dict get $description function $output]\";" \
-            "      max_capacitance : [lindex $loads end];"
+        set function [dict get $description function $output]
+        lappend lines "    pin ($output) \{" "      direction : output;"
+        if {$stateful} {
+            lappend lines "      state_function : \"$function\";"
+        } else {
+            lappend lines "      function : \"$function\";"
+        }
+        lappend lines "      max_capacitance : [lindex $loads end];"
         foreach arc $arcs {
             if {[dict get $arc to] ne $output} {
                 continue
             }
-            set tables [dict get $measured arcs [dict get $arc from]:$output]
+            set tables [dict get $measured arcs [arc_name $arc]]
+            set condition {}
+            if {$stateful} {
+                set side [dict get $arc side]
+                set when [when_text [dict keys $side] [dict values $side]]
+                set condition [list "        when : \"$when\";" "        sdf_cond : \"[sdf_condition $side]\";"]
+            }
             lappend lines "      timing () \{" \
                 "        related_pin : \"[dict get $arc from]\";" \
                 "        timing_sense : [dict get $arc sense];" \
-                "        timing_type : combinational;"
+                "        timing_type : combinational;" {*}$condition
             foreach kind {cell_rise rise_transition cell_fall fall_transition} {
-                lappend lines [table_text $kind timing_$size $slews $loads [dict get $tables $kind] "        "]
+                if {[dict exists $tables $kind]} {
+                    lappend lines [table_text $kind timing_$size $slews $loads [dict get $tables $kind] "        "]
+                }
             }
-            lappend lines "      \}" "      internal_power () \{" "        related_pin : \"[dict get $arc from]\";"
+            lappend lines "      \}" "      internal_power () \{" "        related_pin : \"[dict get $arc from]\";" {*}$condition
             foreach kind {rise_power fall_power} {
-                lappend lines [table_text $kind power_$size $slews $loads [dict get $tables $kind] "        "]
+                if {[dict exists $tables $kind]} {
+                    lappend lines [table_text $kind power_$size $slews $loads [dict get $tables $kind] "        "]
+                }
             }
             lappend lines "      \}"
         }
@@ -157,9 +205,11 @@ proc char::cell_text {cell description setup measured} {
         set charges [dict create input_rise {} input_fall {}]
         foreach arc $arcs {
             if {[dict get $arc from] eq $input} {
-                set tables [dict get $measured arcs $input:[dict get $arc to]]
+                set tables [dict get $measured arcs [arc_name $arc]]
                 foreach key {input_rise input_fall} {
-                    dict lappend charges $key {*}[dict get $tables $key]
+                    if {[dict exists $tables $key]} {
+                        dict lappend charges $key {*}[dict get $tables $key]
+                    }
                 }
             }
         }

@@ -97,6 +97,57 @@ proc char::table_entry {library table slew load what} {
     return [list $value [lindex $slews [nearest $slews $slew]] [lindex $loads [nearest $loads $load]]]
 }
 
+# Liberty statetable as a Verilog always block
+#
+# Rows are tried in order and the first that matches sets the state. A
+# state of X matches no row but those that leave it free, so a decision
+# that the table does not make stays unknown.
+proc char::verilog_state {table inputs what} {
+    set names [dict get $table names]
+    if {[llength $names] != 2} {
+        error "$what: a statetable names its inputs and its nodes"
+    }
+    set table_inputs [lindex $names 0]
+    set nodes [lindex $names 1]
+    if {$table_inputs ne $inputs} {
+        error "$what: its inputs $table_inputs are not the cell's $inputs"
+    }
+    set rows [split [join [liberty_attribute $table table]] ,]
+    if {![llength $rows]} {
+        error "$what: no rows"
+    }
+    set width [expr {[llength $inputs] + [llength $nodes]}]
+    set lines [list "  always @([join $inputs { or }]) begin" \
+        "    casez (\{[join [concat $inputs $nodes] {, }]\})"]
+    foreach row $rows {
+        set fields [split $row :]
+        if {[llength $fields] != 3} {
+            error "$what: row '[string trim $row]' has not three parts"
+        }
+        lassign [lmap field $fields {regexp -all -inline {\S+} $field}] levels present next
+        if {[llength $levels] != [llength $inputs] || [llength $present] != [llength $nodes] || [llength $next] != [llength $nodes]} {
+            error "$what: row '[string trim $row]' does not fit [llength $inputs] inputs and [llength $nodes] nodes"
+        }
+        set match ""
+        foreach value [concat $levels $present] {
+            append match [dict get {L 0 H 1 - ?} $value]
+        }
+        set assigns {}
+        foreach node $nodes value $next {
+            if {$value ni {L H X N}} {
+                error "$what: next state $value is not L, H, X or N"
+            }
+            if {$value ne "N"} {
+                lappend assigns "$node = 1'b[dict get {L 0 H 1 X x} $value];"
+            }
+        }
+        lappend lines "      $width'b$match: begin [join $assigns] end"
+    }
+    lappend lines "      default: begin [join [lmap node $nodes {string cat $node " = 1'bx;"}]] end" \
+        "    endcase" "  end"
+    return [list $nodes $lines]
+}
+
 proc char::verilog_model {path cell} {
     variable delay_slew
     variable delay_load
@@ -123,6 +174,17 @@ proc char::verilog_model {path cell} {
         }
     }
 
+    # State of a cell that holds a decision
+    set tables [liberty_groups $found statetable]
+    if {[llength $tables] > 1} {
+        error "$path: $cell has [llength $tables] statetables"
+    }
+    set state {}
+    set nodes {}
+    if {[llength $tables]} {
+        lassign [verilog_state [lindex $tables 0] $inputs "$cell statetable"] nodes state
+    }
+
     # Functions and path delays
     set assigns {}
     set paths {}
@@ -133,15 +195,22 @@ proc char::verilog_model {path cell} {
             continue
         }
         set function [liberty_attribute $pin function]
-        if {$function eq ""} {
-            error "$path: output $name of $cell has no function"
+        set follows [liberty_attribute $pin state_function]
+        if {$function ne "" && $follows eq ""} {
+            lappend assigns "  assign $name = [verilog_expression $function $inputs "$cell $name"];"
+        } elseif {$follows ne "" && $function eq "" && $follows in $nodes} {
+            lappend assigns "  assign $name = $follows;"
+        } else {
+            error "$path: output $name of $cell has no function or state node"
         }
-        lappend assigns "  assign $name = [verilog_expression $function $inputs "$cell $name"];"
         foreach timing [liberty_groups $pin timing] {
             set related [liberty_attribute $timing related_pin]
             set delays {}
             foreach kind {cell_rise cell_fall} {
                 set table [liberty_groups $timing $kind]
+                if {![llength $table] && $follows ne ""} {
+                    continue
+                }
                 if {[llength $table] != 1} {
                     error "$path: arc $related to $name of $cell has no single $kind"
                 }
@@ -149,7 +218,17 @@ proc char::verilog_model {path cell} {
                 lappend delays [format %.0f [expr {$delay * 1000}]]
                 set point "$slew ns and $load pF"
             }
-            lappend paths "    ($related => $name) = ([join $delays {, }]);"
+            if {![llength $delays]} {
+                error "$path: arc $related to $name of $cell has no delay table"
+            }
+
+            # Hold a path of one edge to that edge's delay
+            set condition ""
+            set when [liberty_attribute $timing when]
+            if {$when ne ""} {
+                set condition "if ([verilog_expression $when $inputs "$cell $related to $name"]) "
+            }
+            lappend paths "    $condition\($related => $name) = ([join $delays {, }]);"
         }
     }
 
@@ -166,7 +245,10 @@ proc char::verilog_model {path cell} {
     foreach output $outputs {
         lappend lines "  output $output;"
     }
-    lappend lines "" {*}$assigns
+    foreach node $nodes {
+        lappend lines "  reg $node;"
+    }
+    lappend lines "" {*}$state {*}$assigns
     if {[llength $paths]} {
         lappend lines "" "  specify" {*}$paths "  endspecify"
     }

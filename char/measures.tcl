@@ -8,7 +8,8 @@ namespace eval char {
     # More leaves charging current in the standing current, and so takes energy off the edge
     variable settled 0.001
 
-    variable arc_keys {ramp window delay1 slew1 level1 supply1 input1 delay2 slew2 level2 supply2 input2}
+    variable point_keys {ramp window}
+    variable edge_keys {delay slew level supply input}
     variable real {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
 }
 
@@ -80,9 +81,22 @@ proc char::number {fields key what} {
     return $value
 }
 
+# Keys of a point, by the input edges that it measures
+proc char::point_keys {edges} {
+    variable point_keys
+    variable edge_keys
+    set keys $point_keys
+    for {set edge 1} {$edge <= [llength $edges]} {incr edge} {
+        foreach key $edge_keys {
+            lappend keys $key$edge
+        }
+    }
+    return $keys
+}
+
 # Points of an arc
-proc char::arc_points {text what slews loads} {
-    variable arc_keys
+proc char::arc_points {text what slews loads {edges {rise fall}}} {
+    set keys [point_keys $edges]
     check_text $text $what
     set points [dict create]
     foreach line [split $text \n] {
@@ -103,7 +117,7 @@ proc char::arc_points {text what slews loads} {
             error "$what: a point given twice: $line"
         }
         set values [dict create]
-        foreach key $arc_keys {
+        foreach key $keys {
             dict set values $key [number $fields $key "$what at slew [dict get $fields slew], load [dict get $fields load]"]
         }
         dict set points $at $values
@@ -116,11 +130,13 @@ proc char::arc_points {text what slews loads} {
 }
 
 # Limits on one point
-proc char::check_point {values vdd sense what} {
+proc char::check_point {values vdd sense what {edges {rise fall}}} {
     variable settled
     set ramp [dict get $values ramp]
     set window [dict get $values window]
-    foreach edge {1 2} input {rise fall} {
+    set edge 0
+    foreach input $edges {
+        incr edge
         set output [output_edge $input $sense]
         set rail [expr {$output eq "rise" ? $vdd : 0.0}]
         set level [dict get $values level$edge]
@@ -150,18 +166,25 @@ proc char::output_edge {input sense} {
 }
 
 # Tables in library units: ns, pF, pJ
-proc char::arc_tables {points slews loads vdd sense what} {
+#
+# An arc of one input edge gives the tables of that edge alone.
+proc char::arc_tables {points slews loads vdd sense what {edges {rise fall}}} {
     set tables [dict create]
-    foreach key {cell_rise cell_fall rise_transition fall_transition rise_power fall_power input_rise input_fall} {
-        dict set tables $key {}
+    foreach input $edges {
+        set output [output_edge $input $sense]
+        foreach key [list cell_$output ${output}_transition ${output}_power input_$input] {
+            dict set tables $key {}
+        }
     }
     for {set slew_at 0} {$slew_at < [llength $slews]} {incr slew_at} {
         set rows [dict create]
         for {set load_at 0} {$load_at < [llength $loads]} {incr load_at} {
             set values [dict get $points [list $slew_at $load_at]]
-            check_point $values $vdd $sense "$what at slew [lindex $slews $slew_at], load [lindex $loads $load_at]"
+            check_point $values $vdd $sense "$what at slew [lindex $slews $slew_at], load [lindex $loads $load_at]" $edges
             set load [lindex $loads $load_at]
-            foreach edge {1 2} input {rise fall} {
+            set edge 0
+            foreach input $edges {
+                incr edge
                 set output [output_edge $input $sense]
                 dict lappend rows cell_$output [expr {[dict get $values delay$edge] * 1e9}]
                 dict lappend rows ${output}_transition [expr {[dict get $values slew$edge] * 1e9}]

@@ -203,6 +203,136 @@ run. It reads spec/values.csv and each sample's run log from the
 signoff folder, checks that the samples give the statistics that
 signoff reported, and writes build/doc/pair_histogram.svg.
 
+sr_arbiter_1
+------------
+
+The arbiter is a mutual-exclusion element on four tiles. It grants the
+request that rises first and holds the grant until that request falls.
+Two cross-coupled NAND gates make the decision on their outputs
+GRANT_A_B and GRANT_B_B, and a filter on each side raises a grant only
+once the other latch output stands a threshold above its own. While the
+latch is undecided both grants stay low. Each NAND has a second request
+NMOS in parallel, which shortens its resolution. Side B is the mirror
+image of side A, but for the one place where the latch outputs cross.
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - use
+   * - REQ_A, REQ_B
+     - input
+     - requests, high to ask
+   * - GNT_A, GNT_B
+     - output
+     - grants, never high together
+   * - VDD, VSS
+     - supply
+     - Metal1 rails
+
+.. list-table:: Function
+   :header-rows: 1
+
+   * - REQ_A
+     - REQ_B
+     - GNT_A, GNT_B
+   * - 0
+     - 0
+     - 0, 0
+   * - 1
+     - 0
+     - 1, 0
+   * - 0
+     - 1
+     - 0, 1
+   * - 1
+     - 1
+     - unchanged: the request that rose first keeps its grant
+
+When both requests rise together, the latch resolves to either side
+after a time that grows as the logarithm of the inverse skew. Liberty
+states the function as a statetable, and the Verilog model gives X on
+both grants when both requests rise in the same instant from idle.
+
+.. list-table:: Figures
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - limit
+     - source
+   * - area (um2)
+     - 29.03
+     - 29.03
+     - at most 29.04
+     - Liberty, signoff goals
+   * - offset, the balance skew (ps)
+     - -0.032
+     - -0.041
+     - -5 to 5
+     - arbiter bench
+   * - resolution at 1 ps past the balance (ps)
+     - 280
+     - 518, missed
+     - at most 400
+     - arbiter bench
+   * - highest level of the lower grant at the balance (mV)
+     - 5.0
+     - 6.5
+     - at most 100
+     - arbiter bench
+   * - resolution time constant tau (ps)
+     - 53.6
+     - 99.6
+     -
+     - arbiter sweep
+   * - REQ_A to GNT_A rising, REQ_B low, at 1 fF and 23.4 fF (ps)
+     - 118, 266
+     - 179, 411
+     -
+     - Liberty
+   * - REQ_B falling to GNT_A rising, A waiting, at 1 fF and 23.4 fF (ps)
+     - 215, 363
+     - 319, 552
+     -
+     - Liberty
+   * - input capacitance of each request (fF)
+     - 4.27
+     - 4.12
+     -
+     - Liberty
+   * - leakage, mean of the input states (pW)
+     - 242
+     - 1029
+     -
+     - Liberty
+
+The Liberty delays are at an input slew of 0.0966 ns. The bench loads
+each grant with 5 fF, about two inputs of sg13g2_nand2_1, and drives
+both requests with 30 ps ramps. The resolution time runs from the later
+request's half-supply crossing to the winning grant's.
+
+The slow corner misses the resolution limit. The grant's load is
+charged from the other latch output through the filter, so it slows
+the latch itself, and no arrangement of the 16 image devices within
+four tiles resolved faster at slow before layout (design review A1).
+signoff/pending keeps the row open with the figure.
+
+The nearest kit arrangement, two sg13g2_nand2_1, takes 14.5 um2 but has
+no filter, so its grants can rise together while it is undecided.
+
+The bench figures come from the signoff run in CI at commit @ARBITER@
+(spec/arbiter), and the Liberty figures from the committed Liberty of
+that commit. The time constant comes from ``make doc`` on the extracted
+netlist of that commit, at each corner.
+
+To see the decision against skew, run ``make doc``. It bisects the
+balance skew, simulates the extracted cell at skews from 0.001 ps to
+30 ps on each side of it, fits the time constant, and draws
+build/doc/arbiter_sweep_typ.svg.
+
 How the figures are made
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -226,8 +356,21 @@ How the figures are made
      - two rings of sr_ring_stage_1 on one enable
      - frequency difference over periods 3 to 13, and which ring is
        faster
+   * - benches/arbiter.sp
+     - one sr_arbiter_1, requests as 30 ps ramps with REQ_B later by
+       the skew, 5 fF on each grant
+     - balance skew by 16 bisection steps between -100 ps and 100 ps,
+       then the resolution 1 ps past it and the lower grant's peak at
+       it
 
 The ring and pair benches limit the time step to 5 ps. In runs of the
 ring deck at typ outside signoff, a 1 ps limit raised the frequency by
 0.1%, and a 20 ps limit, which leaves the step to ngspice's error
-control, lowered it by 1.7%. The stage bench limits the step to 1 ps.
+control, lowered it by 1.7%. The stage and arbiter benches limit the
+step to 1 ps.
+
+After each run of the arbiter bench, benches/arbiter_check.tcl
+simulates the resolution once more in a deck of its own, with PULSE
+requests, Gear integration and a 0.5 ps step, at the bench's balance
+plus 1 ps. The run fails when the two resolution times differ by more
+than 10%.

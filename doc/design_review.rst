@@ -86,7 +86,10 @@ Findings on the plan
      - Row arbiter_exclusive bounds the lower grant's peak at the
        balance skew to 100 mV, and the fault names that row.
      - fault arbiter_no_filter must fail spec:arbiter_exclusive
-     - waits for sr_arbiter_1
+     - covered now. In the signoff run in CI at commit @ARBITER@ the
+       lower grant peaked at 5.0 mV at typ and 6.5 mV at slow, and the
+       planted fault, a plain pull-up beside each filter, failed the
+       row
    * - R8
      - medium
      - A ring stage with A and EN exchanged in both schematic and
@@ -381,3 +384,68 @@ These came from writing and running the ring, stage and pair benches.
      - no test sees an error of 1.8%. The step comparison was a set
        of runs of the ring deck outside signoff (doc/cells.rst)
      - fixed, with no test
+
+Findings of the arbiter
+-----------------------
+
+These came from drawing, characterising and benching sr_arbiter_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 22 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - A1
+     - high
+     - The resolution time at 1 ps past the balance, with 5 fF on each
+       grant, misses the 400 ps limit at slow. Before layout, one
+       device at each position gave 288 ps at typ and 526 ps at slow; a
+       doubled filter gave 373 ps and 693 ps, since the grant's load is
+       charged from the other latch output and slows the latch. Runs of
+       schematic variants outside the repository.
+     - A second request NMOS in parallel in each NAND, the one doubling
+       that fits four tiles beside the filters: 255 ps and 463 ps
+       before layout. After layout the cell gives 280 ps at typ and
+       518 ps at slow. A faster cell needs a fifth tile, for a buffer
+       that takes the grant's load off the latch, against the area
+       goal of 29.04 um2.
+     - spec row arbiter_resolution, and the second deck of
+       benches/arbiter_check.tcl within 10%
+     - open: pending row with the figure
+   * - A2
+     - medium
+     - With vectors that began by raising REQ_A, signoff's arcs check
+       left REQ_A to GNT_A rising with REQ_B low, and GNT_A's energy,
+       unsimulated, saying no allowed input sequence shows them. An
+       unjudged first step with both requests low changed nothing, and
+       vectors that began with REQ_B moved the gap to GNT_B.
+     - The vectors raise each request from idle after an earlier step:
+       REQ_B first and once more at the end.
+     - signoff arcs, whose note no longer names an arc of sr_arbiter_1
+     - covered now
+   * - A3
+     - medium
+     - Both requests rising in the same instant from idle leave the
+       latch at its balance, which the statetable gives as X on both
+       grants, so a gate-level simulation that brings two request
+       edges together at exactly one time sees X.
+     - None in the cell: which side wins at the balance is set by
+       noise and mismatch, which no model predicts. The tracker's
+       gate-level tests must keep request edges apart by at least the
+       SDF's resolution, or count an X as a failed case.
+     - tests/char, the model's tie case; the tracker's gate-level test
+     - waits for the tracker block
+   * - A4
+     - low
+     - signoff sets SIGNOFF_HEADER for a deck bench's post script but
+       writes no file there, so a post script that includes it fails.
+     - benches/arbiter_check.tcl takes the header from the lines of
+       the bench's run deck before its cells, which hold the same
+       models, seed, temperature and supply.
+     - tests/benches/test_arbiter.tcl, the case without a header file
+     - covered now

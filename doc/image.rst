@@ -14,22 +14,22 @@ Magic's generators ``sg13g2::sg13_lv_nmos`` and ``sg13g2::sg13_lv_pmos``
 draw every island with the parameters below. ``layout/image.tcl`` holds
 them in ``image::device_parameters``.
 
-============  ========  ==================================================
-parameter     value     reason
-============  ========  ==================================================
-W             0.74 um   The kit's own minimum logic width. It keeps the
-                        flip-flop's energy per clock near the kit's
-                        (design review R5) and gives the largest
-                        threshold mismatch, which the PUF needs.
-L             0.13 um   Minimum length, for the highest toggle rate and
-                        the largest mismatch per device.
-fingers       2         Two gates share the middle diffusion, so a series
-                        or a parallel pair needs no metal between devices.
-gate contacts off       ``topc 0 botc 0``. The image has its own pads.
-vias          off       ``viasrc 0 viadrn 0 viagate 0``.
-port labels   off       ``doports 0``.
-guard ring    off       ``guard 0``. Ties lie under the rails instead.
-============  ========  ==================================================
+==============  ========  ==================================================
+parameter       value     reason
+==============  ========  ==================================================
+W               0.74 um   The kit's own minimum logic width. It keeps the
+                          flip-flop's energy per clock near the kit's
+                          (design review R5) and gives the largest
+                          threshold mismatch, which the PUF needs.
+L               0.13 um   Minimum length, for the highest toggle rate and
+                          the largest mismatch per device.
+fingers         2         Two gates share the middle diffusion, so a series
+                          or a parallel pair needs no metal between devices.
+gate contacts   off       ``topc 0 botc 0``. The image has its own pads.
+vias            off       ``viasrc 0 viadrn 0 viagate 0``.
+port labels     off       ``doports 0``.
+guard ring      off       ``guard 0``. Ties lie under the rails instead.
+==============  ========  ==================================================
 
 The generator has no parameter that turns its diffusion contacts off
 (``diffcov`` is at least 20%). Every diffusion column of the image
@@ -161,6 +161,22 @@ EN     any, x 1.215,                no Metal2 below y 2.455
        y 1.505 to 2.055
 Y      Via1_YX, x 0.45, y 0.695     Y's leg Metal2 starts at y 1.01,
                                     0.215 um above the landing's
+=====  ===========================  ======================================
+
+In sr_arbiter_1 the free landings are these (the ranges of the
+landing's centre), and side B's are the mirror images about x = 3.84.
+
+=====  ===========================  ======================================
+pin    landing                      what keeps it clear
+=====  ===========================  ======================================
+REQ_A  Via1_YY, x 1.195 to 1.235,   GRANT_A_B's Metal2 crosses the column
+       y 1.96 to 2.055              with its top at y 1.605
+REQ_B  Via1_YY, x 6.445 to 6.485,   the mirror image of REQ_A's
+       y 1.96 to 2.055
+GNT_A  Via1_YX, x 0.425 to 0.475,   the grant leg's Metal2 starts at
+       y 0.695 to 0.70              y 1.01, as Y's does in the ring stage
+GNT_B  Via1_YX, x 7.205 to 7.255,   the mirror image of GNT_A's
+       y 0.695 to 0.70
 =====  ===========================  ======================================
 
 ``tests/pinaccess`` holds every row cell to the rules in OpenROAD's

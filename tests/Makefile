@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 ROOT := $(abspath ..)
 export FLOW_HOME ?= /opt/orfs/flow
-CELLS := sr_ring_stage_1
+CELLS := sr_ring_stage_1 sr_arbiter_1
 
 .PHONY: all image image-check pinaccess pinaccess-check lefpins lefpins-check char crosscheck benches doc
 
@@ -53,12 +53,16 @@ crosscheck:
 	@echo "tests: Liberty against an independent deck and a hand calculation"
 	$(MAKE) -C crosscheck
 
-# Ring frequency from Liberty, the ring bench's own check
+# Benches' own checks: ring frequency from Liberty, arbiter bisection and resolution
 benches:
 	@echo "tests: ring frequency from Liberty"
 	cd $(ROOT) && tclsh tests/benches/test_ring_liberty.tcl
+	@echo "tests: arbiter bench and its second deck"
+	cd $(ROOT) && tclsh tests/benches/test_arbiter.tcl
 
-# Mismatch histogram from signoff's pair bench
+# Datasheet figures' tools
 doc:
 	@echo "tests: mismatch histogram"
 	cd $(ROOT) && tclsh tests/doc/test_histogram.tcl
+	@echo "tests: arbiter sweep"
+	cd $(ROOT) && tclsh tests/doc/test_arbiter_sweep.tcl

@@ -8,7 +8,7 @@ source [file join $test::root char liberty_to_verilog.tcl]
 file delete -force $test::scratch
 file mkdir $test::scratch
 
-foreach part {data measures runs verilog command} {
+foreach part {data measures runs verilog command state} {
     puts "char: $part"
     source [file join $here test_$part.tcl]
 }

@@ -49,14 +49,14 @@ signoff/sown_ring.limits.toml are locked and are never edited here.
 | layout/ | image.tcl (the image), cells/CELL.tcl (personalisations), build.tcl, finish_gds.py, and the checks check_image.py, check_pin_access.tcl, check_lef_pins.tcl |
 | cells/ | CELL.spice schematics, CELL.v models |
 | char/ | the characteriser and its deck templates |
-| benches/ | specification benches that signoff runs (ring, stage, pair) and the ring's Liberty check |
+| benches/ | specification benches that signoff runs (ring, stage, pair, arbiter), the ring's Liberty check and the arbiter's second deck |
 | lef/, lib/ | committed LEF and Liberty views, held equal to the rebuilt ones |
 | signoff/ | sown_ring.toml, the locked limits, the pending list |
 | tests/ | the project's own tests, their cases and the planted faults |
-| doc/ | image.rst, cells.rst (the datasheet), design_review.rst, ci_time.rst, and histogram.tcl |
+| doc/ | image.rst, cells.rst (the datasheet), design_review.rst, ci_time.rst, and the datasheet's figure tools histogram.tcl and arbiter_sweep.tcl |
 
 After a change to a layout or to the characteriser, `make views` copies
 the rebuilt LEF, Liberty and Verilog over the committed ones.
 
 After a signoff run, `make doc` draws the datasheet's mismatch histogram
-into build/doc.
+and the arbiter's decision against request skew into build/doc.

@@ -9,7 +9,9 @@ CONFIG := signoff/sown_ring.toml
 
 # Library contents
 CELLS := sr_ring_stage_1 sr_arbiter_1
-IMAGES := sr_image_1
+# Bare images, one of each cell width, for the image check
+TILES := $(sort $(foreach cell,$(CELLS),$(shell sed -n 's/^set tiles \([0-9]*\)$$/\1/p' layout/cells/$(cell).tcl)))
+IMAGES := $(addprefix sr_image_,$(TILES))
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 
 GDS := $(addprefix build/gds/,$(addsuffix .gds,$(CELLS) $(IMAGES)))
@@ -79,7 +81,9 @@ signoff: all
 # Datasheet figures: the mismatch histogram of the last signoff run, the arbiter's sweep
 doc: build/extracted/sr_arbiter_1.spice
 	tclsh doc/histogram.tcl build/signoff/sown_ring/spec build/doc/pair_histogram.svg
-	PDK_ROOT=$(PDK_ROOT) tclsh doc/arbiter_sweep.tcl build/extracted/sr_arbiter_1.spice build/doc --corner typ
+	for corner in typ slow; do \
+		PDK_ROOT=$(PDK_ROOT) tclsh doc/arbiter_sweep.tcl build/extracted/sr_arbiter_1.spice build/doc --corner $$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -323,7 +323,7 @@ signoff/pending keeps the row open with the figure.
 The nearest kit arrangement, two sg13g2_nand2_1, takes 14.5 um2 but has
 no filter, so its grants can rise together while it is undecided.
 
-The bench figures come from the signoff run in CI at commit @ARBITER@
+The bench figures come from the signoff run in CI at commit b3b49a3
 (spec/arbiter), and the Liberty figures from the committed Liberty of
 that commit. The time constant comes from ``make doc`` on the extracted
 netlist of that commit, at each corner.
@@ -331,7 +331,7 @@ netlist of that commit, at each corner.
 To see the decision against skew, run ``make doc``. It bisects the
 balance skew, simulates the extracted cell at skews from 0.001 ps to
 30 ps on each side of it, fits the time constant, and draws
-build/doc/arbiter_sweep_typ.svg.
+build/doc/arbiter_sweep_typ.svg and build/doc/arbiter_sweep_slow.svg.
 
 How the figures are made
 ~~~~~~~~~~~~~~~~~~~~~~~~

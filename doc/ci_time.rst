@@ -36,6 +36,12 @@ The measurement gates nothing.
      - 8 min 26 s
      - 15 min 23 s
      - SIGNOFF OPEN, through pending rows only
+   * - b3b49a3
+     - sr_arbiter_1 with its layout, Liberty, bench, second deck and
+       fault, and the state arcs of the characteriser
+     - 15 min 1 s
+     - 27 min 31 s
+     - SIGNOFF OPEN, through pending rows only
 
 In the run of b07d36f the characteriser took about 48 s of the wall time. Each
 corner ran its two arcs as two ngspice processes at once, and the
@@ -51,3 +57,9 @@ In the run of 5df655f the spec check took 370 s of the wall time. Its
 and took 19 s each on average (16 s to 25 s, two at a time), 9 min 39 s
 of CPU time in all. That sample time replaces the 24 s measured before
 layout in the budget of the plan.
+
+In the run of b3b49a3 the characteriser ran ten ngspice processes a
+corner, two at a time. At the typical corner the arbiter's two arcs of
+both edges took 87 s and 95 s and its four arcs of one edge 45 s to
+52 s, against 23 s and 24 s for the ring stage's two arcs. The spec
+check took 332 s of the wall time.

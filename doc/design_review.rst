@@ -86,7 +86,7 @@ Findings on the plan
      - Row arbiter_exclusive bounds the lower grant's peak at the
        balance skew to 100 mV, and the fault names that row.
      - fault arbiter_no_filter must fail spec:arbiter_exclusive
-     - covered now. In the signoff run in CI at commit @ARBITER@ the
+     - covered now. In the signoff run in CI at commit b3b49a3 the
        lower grant peaked at 5.0 mV at typ and 6.5 mV at slow, and the
        planted fault, a plain pull-up beside each filter, failed the
        row

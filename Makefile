@@ -20,7 +20,7 @@ EXTRACTED := $(addprefix build/extracted/,$(addsuffix .spice,$(CELLS)))
 BUILT_LIB := $(addprefix build/lib/sown_ring_,$(addsuffix .lib,$(CORNERS)))
 BUILT_VERILOG := $(addprefix build/verilog/,$(addsuffix .v,$(CELLS)))
 
-.PHONY: all cells lef extract lib verilog views test signoff doc clean
+.PHONY: all cells lef extract lib verilog block block-sim views test signoff doc clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -64,14 +64,33 @@ build/verilog/%.v: build/lib/sown_ring_typ_1p20V_25C.lib char/liberty_to_verilog
 	@mkdir -p build/verilog
 	tclsh char/liberty_to_verilog.tcl $< $* $@
 
+# Tracker block: gate-level netlist, then timing and SDF at each corner
+BLOCK_SDF := build/block/puf_tracker_typ.sdf build/block/puf_tracker_slow.sdf
+
+block: $(BLOCK_SDF)
+
+build/block/puf_tracker.v: block/rtl/puf_tracker.v block/synth.tcl $(wildcard lib/*.lib)
+	@mkdir -p build/block
+	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/block/synth.log -c block/synth.tcl
+
+build/block/puf_tracker_%.sdf: build/block/puf_tracker.v block/sta.tcl $(wildcard lib/*.lib)
+	set -o pipefail; PDK_ROOT=$(PDK_ROOT) STA_CORNER=$* sta -no_init -no_splash -exit block/sta.tcl | tee build/block/sta_$*.log
+
+# Gate-level cases of the tracker block at both corners
+BLOCK_JOBS ?= 2
+
+block-sim: build/block/puf_tracker.v $(BLOCK_SDF)
+	PDK_ROOT=$(PDK_ROOT) tclsh block/bench/run_cases.tcl --jobs $(BLOCK_JOBS)
+
 # Committed views from the build
 views: all
 	cp $(BUILT_LEF) lef/
 	cp $(BUILT_LIB) lib/
 	cp $(BUILT_VERILOG) cells/
 
-# Own tests, then sign-off
+# Central cells, the tracker block's gate-level cases, own tests, then sign-off
 test: all
+	$(MAKE) block-sim
 	$(MAKE) -C tests
 	signoff run $(CONFIG)
 

@@ -29,14 +29,17 @@ Findings on the plan
        register that holds until its acknowledge.
      - block gate-level test with ring A faster, ring B faster and
        equal rings; handshake bench
-     - waits for the tracker block
+     - covered at gate level by ``make block-sim`` at commit
+       @TRACKER@ (doc/tracker.rst); the handshake bench waits for
+       sr_dffr_1
    * - R2
      - high
      - test moves once per eight clocks, where it must move on every
        counter clock.
      - The counter is clocked by each granted event.
      - block gate-level test counts one step per counter clock
-     - waits for the tracker block
+     - covered now: the checker fails on a counter clock without a
+       step
    * - R3
      - high
      - Magic's pSD, grown 0.18 um around p-diffusion, stops 0.12 um
@@ -121,7 +124,9 @@ Findings on the plan
        each grant acknowledges on its own clock pulse.
      - handshake bench and block gate-level test at skews from 0 to
        2 ns
-     - waits for the tracker block
+     - covered at gate level, where a copy without the ready gate lost
+       steps at skews up to 1.5 ns at typ and 2.0 ns at slow; skew 0
+       is a listed miss (A3); the handshake bench waits for sr_dffr_1
    * - R11
      - high
      - The flow's timing-driven placement removes the buffers of the
@@ -130,7 +135,10 @@ Findings on the plan
      - The chain's cells and nets are dont_touch, and STA sizes the
        chain at the slow corner.
      - extracted block simulation reports the direction setup margin
-     - waits for the tracker block
+     - the chain is dont_touch in the RTL and sized by block/sta.tcl,
+       with 0.310 ns of setup margin at slow and 0.189 ns at typ before
+       layout; the routed and extracted margin waits for the routed
+       block
    * - R12
      - high
      - The flow's tie fanout repair puts a new tie beside SENSE, and the
@@ -147,7 +155,8 @@ Findings on the plan
        1% pair, and test no longer moves on every clock.
      - The test counter wraps modulo 64.
      - block gate-level test runs past 64 net steps
-     - waits for the tracker block
+     - covered now: each run of unequal rates passes 65 net steps and
+       fails without a wrap
 
 Findings of the second review
 -----------------------------
@@ -190,8 +199,10 @@ Findings of the second review
        register's output falls. The handshake bench and the gate-level
        test fail on an extra step as well as on a lost one.
      - block gate-level test at skews from 0 to 2 ns; handshake bench
-     - waits for the tracker block; the rule stands in the pending row
-       sown_ring:spec:counter_clock_*
+     - covered at gate level: a copy whose granted request was not held
+       failed 58 of 60 cases on a grant that fell while its request was
+       high. The handshake bench waits for sr_dffr_1 and stands in the
+       pending row sown_ring:spec:counter_clock_*
    * - S3
      - high
      - The counter clock rows can pass on a shorter loop than the block
@@ -203,8 +214,10 @@ Findings of the second review
        The extracted block simulation holds 1 over its loop time to the
        same limits (T5).
      - handshake bench; extracted block simulation
-     - waits for the tracker block; the rule stands in the pending rows
-       sown_ring:spec:counter_clock_* and library:block:puf_tracker
+     - waits for the routed block and sr_dffr_1; STA of the synthesised
+       block gives the loop before layout (doc/tracker.rst), and the
+       rule stands in the pending rows sown_ring:spec:counter_clock_*
+       and library:block:puf_tracker
    * - S4
      - medium
      - The CI budget counts the 30 mismatch samples of pair_spread and
@@ -288,7 +301,8 @@ Findings of the review of the changed tracker plan
      - The block's figure is 1 over the loop time from a request to the
        return of ready, for the later event of a simultaneous pair.
      - extracted block simulation
-     - waits for the tracker block
+     - waits for the routed block; the loop time before layout is in
+       doc/tracker.rst
 
 Findings on sr_ring_stage_1 in use
 ----------------------------------
@@ -448,4 +462,64 @@ These came from drawing, characterising and benching sr_arbiter_1.
        the bench's run deck before its cells, which hold the same
        models, seed, temperature and supply.
      - tests/benches/test_arbiter.tcl, the case without a header file
+     - covered now
+
+Findings of the tracker's RTL and gate-level test
+-------------------------------------------------
+
+These came from synthesising puf_tracker, timing it and simulating its
+netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 22 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - B1
+     - high
+     - The handshake loop takes 2.631 ns at typ and 4.179 ns at slow in
+       STA before layout, more than a quarter of 8 ring periods (2.105
+       and 3.448 ns). The chain runs twice in the loop and the setup
+       margin needs it, so no chain length closes the gap.
+     - The prescalers divide by 16, as the second review allowed (S3),
+       which leaves 1.580 ns at typ and 2.718 ns at slow.
+     - block/sta.tcl prints the loop, the budget and the slack at each
+       corner; doc/tracker.rst
+     - covered before layout; the routed loop waits for the routed
+       block
+   * - B2
+     - high
+     - OpenSTA breaks each combinational loop of the block at an arc of
+       its own choosing and gives it no delay, which left arcs of the
+       OR gate, a ring stage and the request gates at zero in paths and
+       in the SDF.
+     - block/sta.tcl cuts the loops itself at load pins, keeps each
+       cut pin's load on its net, and stops if a loop is left.
+     - block/sta.tcl; block/bench/icarus_sdf.tcl warns on any zero arc
+     - covered now
+   * - B3
+     - high
+     - Icarus reads each SDF delay in the time unit of the cell's
+       Verilog module, ignoring the SDF's TIMESCALE, so the library's
+       cells, in 1 ps units, ran about a thousand times too fast. It
+       also skips every conditional path, and the arbiter has no other
+       kind.
+     - block/bench/icarus_sdf.tcl writes a copy of the SDF with each
+       cell's delays in its module's unit, and merges conditional paths
+       into plain ones with the largest delay of each edge.
+     - tests/block/test_icarus_sdf.tcl
+     - covered now
+   * - B4
+     - medium
+     - Icarus runs no timing checks, so a short acknowledge always
+       clears its register in simulation, and a copy of the block whose
+       granted request was not held passed every case.
+     - The bench logs a grant that falls while its request is still
+       high, and the checker fails on it.
+     - block/bench/check_steps.tcl and its tests
      - covered now

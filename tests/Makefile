@@ -6,9 +6,9 @@ ROOT := $(abspath ..)
 export FLOW_HOME ?= /opt/orfs/flow
 CELLS := sr_ring_stage_1 sr_arbiter_1
 
-.PHONY: all image image-check pinaccess pinaccess-check lefpins lefpins-check char crosscheck benches doc
+.PHONY: all image image-check pinaccess pinaccess-check lefpins lefpins-check char crosscheck benches doc block
 
-all: image-check image pinaccess-check pinaccess lefpins-check lefpins char crosscheck benches doc
+all: image-check image pinaccess-check pinaccess lefpins-check lefpins char crosscheck benches doc block
 
 # Image rule on every built cell
 image-check:
@@ -66,3 +66,10 @@ doc:
 	cd $(ROOT) && tclsh tests/doc/test_histogram.tcl
 	@echo "tests: arbiter sweep"
 	cd $(ROOT) && tclsh tests/doc/test_arbiter_sweep.tcl
+
+# Tracker block: step checker of the gate-level log, netlist and SDF for Icarus
+block:
+	@echo "tests: step checker of the tracker block"
+	cd $(ROOT) && tclsh tests/block/test_check_steps.tcl
+	@echo "tests: netlist and SDF for Icarus"
+	cd $(ROOT) && tclsh tests/block/test_icarus_sdf.tcl

@@ -1,0 +1,346 @@
+# Static timing of puf_tracker
+
+# Corner from STA_CORNER, typ or slow
+set corner typ
+if {[info exists ::env(STA_CORNER)]} {
+    set corner $::env(STA_CORNER)
+}
+set corners {
+    typ {kit sg13g2_stdcell_typ_1p20V_25C library sown_ring_typ_1p20V_25C ring_ghz 0.95}
+    slow {kit sg13g2_stdcell_slow_1p08V_125C library sown_ring_slow_1p08V_125C ring_ghz 0.58}
+}
+if {![dict exists $corners $corner]} {
+    puts "sta: unknown corner $corner, typ or slow"
+    exit 2
+}
+set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/[dict get $corners $corner kit].lib
+set library lib/[dict get $corners $corner library].lib
+set netlist build/block/puf_tracker.v
+set sdf build/block/puf_tracker_$corner.sdf
+set report build/block/sta_$corner.txt
+set failures {}
+
+proc say {text} {
+    puts "sta: $text"
+    flush stdout
+}
+
+# Figure a script can read
+proc figure {name value} {
+    global corner
+    puts [format "sta %s %s %.3f" $corner $name $value]
+    flush stdout
+}
+
+# Line into the report file
+proc note {text} {
+    global report
+    set handle [open $report a]
+    puts $handle $text
+    close $handle
+}
+
+# Full report into the report file
+proc keep_report {title command} {
+    sta::redirect_string_begin
+    set failed [catch {uplevel 1 $command} message]
+    set output [sta::redirect_string_end]
+    if {$failed} {
+        error $message
+    }
+    note "\n== $title\n$output"
+}
+
+say "corner $corner: $kit, $library"
+read_liberty $kit
+read_liberty $library
+file delete $report
+
+# Reset arcs of the request registers are on the handshake loop
+set sta_preset_clear_arcs_enabled 1
+
+# Loop cuts
+# OpenSTA breaks every combinational loop at an edge of its own choice and
+# gives that edge no delay, which here would be a grant or a chain arc. So
+# each analysis cuts the loops itself, at load pins: the pin moves to a
+# net of its own, its capacitance stays on the old net as a load, and its
+# slew is the old net's driver slew, assigned until it settles.
+proc cut_loops {pins} {
+    set cuts {}
+    set added {}
+    foreach name $pins {
+        set pin [get_pins $name]
+        set net [get_nets -of_objects $pin]
+        set net_name [get_full_name $net]
+        set driver [get_pins -of_objects $net -filter "direction==output"]
+        set cell [get_cells -of_objects $pin]
+        set port [get_lib_pins */[get_property $cell ref_name]/[get_property $pin lib_pin_name]]
+        if {![dict exists $added $net_name]} {
+            dict set added $net_name 0.0
+        }
+        dict set added $net_name [expr {[dict get $added $net_name] + [get_property $port capacitance]}]
+        disconnect_pin $net_name $pin
+        connect_pin [make_net cut_[string map {/ _ . _} $name]] $pin
+        lappend cuts $pin $driver
+    }
+    dict for {net_name capacitance} $added {
+        set_load $capacitance [get_nets $net_name]
+    }
+    for {set round 1} {$round <= 10} {incr round} {
+        set change 0.0
+        foreach {pin driver} $cuts {
+            foreach transition {rise fall} {
+                foreach bound {min max} {
+                    set slew [get_property $driver slew_${bound}_$transition]
+                    set change [expr {max($change, abs($slew - [get_property $pin slew_${bound}_$transition]))}]
+                    set_assigned_transition -$transition -$bound $slew $pin
+                }
+            }
+        }
+        if {$change < 1e-4} {
+            break
+        }
+    }
+    if {$change >= 1e-4} {
+        error "slews at the loop cuts did not settle"
+    }
+    set edges [sta::with_output_to_variable output {report_disabled_edges}]
+    if {[regexp -line {^.* loop$} $edges line]} {
+        error "loop left after the cuts: $line"
+    }
+    say "[llength $pins] loop cuts, slews settled in $round rounds"
+}
+
+# Delay of a chain of arcs
+# Each hop is an instance, its input and output pins and the output
+# transition; the net from the previous hop counts too, and a cut net
+# counts as no delay, as any net without parasitics.
+proc hops_delay {label bound hops} {
+    set total 0.0
+    set previous ""
+    foreach hop $hops {
+        lassign $hop instance from to transition
+        set from_pin [get_pins $instance/$from]
+        set to_pin [get_pins $instance/$to]
+        set wire 0.0
+        if {$previous ne ""} {
+            foreach edge [get_timing_edges -from $previous -to $from_pin] {
+                foreach edge_transition {rise fall} {
+                    set wire [expr {max($wire, [get_property $edge delay_${bound}_$edge_transition])}]
+                }
+            }
+        }
+        set edges [get_timing_edges -from $from_pin -to $to_pin]
+        if {$edges eq ""} {
+            error "no arc $instance $from -> $to"
+        }
+        # An edge without this transition reads as zero
+        set delays [lmap edge $edges {
+            set delay [get_property $edge delay_${bound}_$transition]
+            if {$delay == 0.0} continue
+            set delay
+        }]
+        if {$delays eq ""} {
+            error "no $transition arc $instance $from -> $to"
+        }
+        set arc [tcl::mathfunc::$bound {*}$delays]
+        set total [expr {$total + $wire + $arc}]
+        set previous $to_pin
+        note [format "%s %s %s %s -> %s %s %.3f, total %.3f" $label $bound $instance $from $to $transition [expr {$wire + $arc}] $total]
+    }
+    return $total
+}
+
+# Delay chain hops
+proc chain_hops {transition} {
+    set instances [lsort -dictionary [lmap cell [get_cells chain_*] {get_full_name $cell}]]
+    return [lmap instance $instances {list $instance A X $transition}]
+}
+
+# Handshake of one ring's event
+# From the request register's clock to the return of ready, in five
+# parts: request and grant to the clock rise, acknowledge and register
+# cleared, grant released to the clock fall, and the minimum low time.
+proc loop_parts {ring} {
+    set side [string toupper $ring]
+    set parts [list]
+    lappend parts request [list \
+        [list request_register_$ring CLK Q rise]]
+    lappend parts clock_rise [concat [list \
+        [list request_gate_$ring A X rise] \
+        [list arbiter REQ_$side GNT_$side rise] \
+        [list grant_gate $side X rise]] [chain_hops rise]]
+    lappend parts clear [list \
+        [list acknowledge_$ring A2 Y fall] \
+        [list request_register_$ring RESET_B Q fall]]
+    lappend parts clock_fall [concat [list \
+        [list request_gate_$ring A X fall] \
+        [list arbiter REQ_$side GNT_$side fall] \
+        [list grant_gate $side X fall]] [chain_hops fall]]
+    lappend parts ready [list \
+        [list late_buffer A X fall] \
+        [list ready_gate B Y rise]]
+    return $parts
+}
+
+# Waiting request of the other ring, from ready to the clock rise
+proc waiting_hops {ring} {
+    set side [string toupper $ring]
+    return [concat [list \
+        [list admit_gate_$ring B X rise] \
+        [list request_gate_$ring B X rise] \
+        [list arbiter REQ_$side GNT_$side rise] \
+        [list grant_gate $side X rise]] [chain_hops rise]]
+}
+
+# Worst path of a search, or none
+proc worst_slack {args} {
+    set ends [find_timing_paths {*}$args -group_path_count 1 -endpoint_path_count 1 -sort_by_slack]
+    if {$ends eq ""} {
+        error "no path for $args"
+    }
+    return [sta::time_sta_ui [[lindex $ends 0] slack]]
+}
+
+# Counter registers: every register on the counter clock
+proc counter_registers {} {
+    set registers {}
+    foreach pin [get_pins -of_objects [get_nets counter_clock] -filter "direction==input"] {
+        if {[get_property $pin lib_pin_name] eq "CLK"} {
+            lappend registers [get_cells -of_objects $pin]
+        }
+    }
+    return $registers
+}
+
+# Counter register data pins
+proc counter_data_pins {} {
+    return [lmap register [counter_registers] {get_pins [get_full_name $register]/D}]
+}
+
+# Timing, SDF and handshake loop
+# Cut where the loops enter the arbiter and where each ring closes.
+say "analysis 1: loops cut at the arbiter's requests and the rings"
+read_verilog $netlist
+link_design puf_tracker
+cut_loops {arbiter/REQ_A arbiter/REQ_B ring_a_stage_0/A ring_b_stage_0/A}
+
+say "writing $sdf"
+write_sdf -divider / -include_typ -digits 4 -no_timestamp $sdf
+
+# Typical values in the header too, which Icarus reads
+set handle [open $sdf]
+set text [read $handle]
+close $handle
+regsub -all {\((VOLTAGE|TEMPERATURE) ([-0-9.]+)::([-0-9.]+)\)} $text {(\1 \2:\2:\3)} text
+set handle [open $sdf w]
+puts -nonewline $handle $text
+close $handle
+
+set chain_cells [llength [get_cells chain_*]]
+say "delay chain of $chain_cells cells"
+note "== handshake loop, arc by arc"
+set loops {}
+foreach ring {a b} {
+    set loop 0.0
+    foreach {part hops} [loop_parts $ring] {
+        set delay [hops_delay loop_$ring max $hops]
+        figure loop_${ring}_${part}_ns $delay
+        set loop [expr {$loop + $delay}]
+    }
+    figure loop_${ring}_ns $loop
+    lappend loops $loop
+}
+set loop [tcl::mathfunc::max {*}$loops]
+
+# Budget: a quarter of the prescaled period, the ratio from the netlist
+set ratio [expr {1 << [llength [get_cells prescale_a_*]]}]
+set prescaled_period [expr {$ratio / [dict get $corners $corner ring_ghz]}]
+set budget [expr {$prescaled_period / 4.0}]
+
+# Ring period from the stages' arcs, beside the assumed ring frequency
+set ring_period 0.0
+foreach stage [get_cells ring_a_stage_*] {
+    foreach edge [get_timing_edges -from [get_pins [get_full_name $stage]/A] -to [get_pins [get_full_name $stage]/Y]] {
+        set ring_period [expr {$ring_period + [get_property $edge delay_max_rise] + [get_property $edge delay_max_fall]}]
+    }
+}
+
+# Shortest counter clock period: one event cleared and the other ring's waiting
+note "\n== shortest counter clock period, arc by arc"
+set periods {}
+foreach {ring other} {a b b a} {
+    set parts [loop_parts $ring]
+    set high [expr {[hops_delay high_$ring min [dict get $parts clear]] + [hops_delay high_$ring min [dict get $parts clock_fall]]}]
+    set low [expr {[hops_delay low_$ring min [dict get $parts ready]] + [hops_delay low_$ring min [waiting_hops $other]]}]
+    figure clock_high_${ring}_ns $high
+    figure clock_low_${ring}_ns $low
+    lappend periods [expr {$high + $low}]
+}
+set period [tcl::mathfunc::min {*}$periods]
+
+# Direction at the counter
+# grant_a is a clock at the arbiter, through the OR and the chain to the
+# counter, and data through the counter's logic; each step is captured by
+# the clock edge of its own grant, so setup is checked on the same edge.
+create_clock -name grant_a -period $period [get_pins arbiter/GNT_A]
+set_propagated_clock [all_clocks]
+set_multicycle_path 0 -setup -rise_from [get_clocks grant_a] -through [get_pins direction_buffer/X]
+set setup [worst_slack -path_delay max -rise_from [get_pins arbiter/GNT_A] -to [counter_data_pins]]
+keep_report "setup of the direction" {
+    report_checks -path_delay max -rise_from [get_pins arbiter/GNT_A] -to [counter_data_pins] -format full_clock_expanded -fields {slew cap fanout}
+}
+
+# Counter state at the shortest counter clock period
+set state [worst_slack -path_delay max -from [get_pins -of_objects [counter_registers] -filter "direction==output"] -to [counter_data_pins]]
+keep_report "counter state at the shortest counter clock period" {
+    report_checks -path_delay max -from [get_pins -of_objects [counter_registers] -filter "direction==output"] -to [counter_data_pins] -format full_clock_expanded -fields {slew cap fanout}
+}
+
+# Hold of the direction
+# Cut at the grant OR and at the other inputs that close a loop, so that
+# the clock starts at the OR and runs through the acknowledge, the
+# register's reset and the arbiter to the grant's fall at the counter.
+say "analysis 2: loops cut at the grant OR, the request gates' admit inputs and the acknowledges' grant inputs"
+read_verilog $netlist
+link_design puf_tracker
+cut_loops {grant_gate/A grant_gate/B request_gate_a/B request_gate_b/B acknowledge_a/A1 acknowledge_b/A1 ring_a_stage_0/A ring_b_stage_0/A}
+create_clock -name counter_clock -period $period [get_pins grant_gate/X]
+set_propagated_clock [all_clocks]
+set hold [worst_slack -path_delay min -through [get_pins request_register_a/Q] -fall_through [get_pins arbiter/GNT_A] -to [counter_data_pins]]
+keep_report "hold of the direction" {
+    report_checks -path_delay min -through [get_pins request_register_a/Q] -fall_through [get_pins arbiter/GNT_A] -to [counter_data_pins] -format full_clock_expanded -fields {slew cap fanout}
+}
+set counter_hold [worst_slack -path_delay min -from [get_pins -of_objects [counter_registers] -filter "direction==output"] -to [counter_data_pins]]
+
+# Figures
+figure chain_cells $chain_cells
+figure ring_period_ns $ring_period
+figure prescaler_ratio $ratio
+figure setup_margin_ns $setup
+figure hold_margin_ns $hold
+figure counter_hold_margin_ns $counter_hold
+figure loop_ns $loop
+figure prescaled_period_ns $prescaled_period
+figure loop_budget_ns $budget
+figure loop_slack_ns [expr {$budget - $loop}]
+figure clock_period_min_ns $period
+figure state_margin_ns $state
+say "arcs and paths in $report"
+
+# Verdict
+# The loop budget depends on the prescaler's ratio, which the plan
+# chooses from these figures, so it is reported and not held.
+if {$loop > $budget} {
+    say [format "loop over budget at %s: %.3f ns against %.3f ns, a quarter of the prescaled period" $corner $loop $budget]
+}
+foreach {name value} [list setup_margin $setup hold_margin $hold counter_hold_margin $counter_hold state_margin $state] {
+    if {$value < 0} {
+        lappend failures $name
+    }
+}
+if {[llength $failures]} {
+    say "FAIL at $corner: [join $failures {, }]"
+    exit 1
+}
+say "pass at $corner"

@@ -16,8 +16,9 @@ On a fresh machine with the tools below, from the repository's root:
     make test
 
 `make` builds everything from source into build/. `make test` builds,
-runs the project's own tests, and then runs the sign-off command on the
-whole library, `signoff run signoff/sown_ring.toml`. CI runs
+runs the tracker block's gate-level cases (`make block-sim`) and the
+project's own tests, and then runs the sign-off command on the whole
+library, `signoff run signoff/sown_ring.toml`. CI runs
 `.ci/run`, which installs the packages that the build uses and then
 calls `make test`.
 
@@ -30,7 +31,7 @@ calls `make test`.
 | ngspice | characterisation and benches |
 | Tcl 8.6 | the characteriser and the Verilog generator |
 | signoff | the project's sign-off: DRC, abutment, LVS, extraction, LEF, Liberty, arcs, specification rows and planted faults |
-| OpenSTA, Yosys, Icarus Verilog | read the Liberty and Verilog views |
+| OpenSTA, Yosys, Icarus Verilog | read the Liberty and Verilog views; synthesis, timing, SDF and the gate-level test of the tracker block |
 | OpenROAD | the pin access test, with the ihp-sg13g2 platform of OpenROAD-flow-scripts under `$FLOW_HOME` |
 
 The process kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
@@ -49,11 +50,12 @@ signoff/sown_ring.limits.toml are locked and are never edited here.
 | layout/ | image.tcl (the image), cells/CELL.tcl (personalisations), build.tcl, finish_gds.py, and the checks check_image.py, check_pin_access.tcl, check_lef_pins.tcl |
 | cells/ | CELL.spice schematics, CELL.v models |
 | char/ | the characteriser and its deck templates |
+| block/ | the tracker block: rtl/puf_tracker.v, synth.tcl (Yosys), sta.tcl (OpenSTA and SDF), and bench/ with its gate-level test |
 | benches/ | specification benches that signoff runs (ring, stage, pair, arbiter), the ring's Liberty check and the arbiter's second deck |
 | lef/, lib/ | committed LEF and Liberty views, held equal to the rebuilt ones |
 | signoff/ | sown_ring.toml, the locked limits, the pending list |
 | tests/ | the project's own tests, their cases and the planted faults |
-| doc/ | image.rst, cells.rst (the datasheet), design_review.rst, ci_time.rst, and the datasheet's figure tools histogram.tcl and arbiter_sweep.tcl |
+| doc/ | image.rst, cells.rst (the datasheet), tracker.rst, design_review.rst, ci_time.rst, and the datasheet's figure tools histogram.tcl and arbiter_sweep.tcl |
 
 After a change to a layout or to the characteriser, `make views` copies
 the rebuilt LEF, Liberty and Verilog over the committed ones.

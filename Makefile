@@ -20,7 +20,7 @@ EXTRACTED := $(addprefix build/extracted/,$(addsuffix .spice,$(CELLS)))
 BUILT_LIB := $(addprefix build/lib/sown_ring_,$(addsuffix .lib,$(CORNERS)))
 BUILT_VERILOG := $(addprefix build/verilog/,$(addsuffix .v,$(CELLS)))
 
-.PHONY: all cells lef extract lib verilog block block-sim views test signoff doc clean
+.PHONY: all cells lef extract lib verilog block-netlist block-sim views test signoff doc clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -67,7 +67,7 @@ build/verilog/%.v: build/lib/sown_ring_typ_1p20V_25C.lib char/liberty_to_verilog
 # Tracker block: gate-level netlist, then timing and SDF at each corner
 BLOCK_SDF := build/block/puf_tracker_typ.sdf build/block/puf_tracker_slow.sdf
 
-block: $(BLOCK_SDF)
+block-netlist: $(BLOCK_SDF)
 
 build/block/puf_tracker.v: block/rtl/puf_tracker.v block/synth.tcl $(wildcard lib/*.lib)
 	@mkdir -p build/block

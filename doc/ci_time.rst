@@ -42,6 +42,12 @@ The measurement gates nothing.
      - 15 min 1 s
      - 27 min 31 s
      - SIGNOFF OPEN, through pending rows only
+   * - 8c4fd5a
+     - puf_tracker netlist, timing and SDF, and its 60 gate-level cases
+       at both corners
+     - 18 min 38 s
+     - 33 min 47 s
+     - SIGNOFF OPEN, through pending rows only
 
 In the run of b07d36f the characteriser took about 48 s of the wall time. Each
 corner ran its two arcs as two ngspice processes at once, and the
@@ -63,3 +69,10 @@ corner, two at a time. At the typical corner the arbiter's two arcs of
 both edges took 87 s and 95 s and its four arcs of one edge 45 s to
 52 s, against 23 s and 24 s for the ring stage's two arcs. The spec
 check took 332 s of the wall time.
+
+The 60 gate-level cases of the tracker block run two at a time. Outside
+CI, on the same netlist and SDF, they took 54 s of wall time and 91 s
+of CPU time. In the run of 8c4fd5a the spec check took 501 s of the
+wall time, against 332 s in the run of b3b49a3 with the same benches.
+Other work ran on the machine's other cores during both runs, so that
+difference does not measure the change.

@@ -30,7 +30,7 @@ Findings on the plan
      - block gate-level test with ring A faster, ring B faster and
        equal rings; handshake bench
      - covered at gate level by ``make block-sim`` at commit
-       @TRACKER@ (doc/tracker.rst); the handshake bench waits for
+       8c4fd5a (doc/tracker.rst); the handshake bench waits for
        sr_dffr_1
    * - R2
      - high

@@ -148,7 +148,7 @@ at load pins and keeps each cut pin's load on its net. The loop time is
 the sum of the arc delays around the handshake for ring A, the slower
 of the two.
 
-.. list-table:: Figures of ``make block`` at commit @TRACKER@
+.. list-table:: Figures of ``make block-netlist`` at commit 8c4fd5a
    :header-rows: 1
 
    * - figure (ns)
@@ -200,9 +200,9 @@ block's loop time replaces them when the block is routed.
 Gate-level test
 ---------------
 
-``make block`` synthesises the block with Yosys onto the kit's and the
-library's typical Liberty (block/synth.tcl) and runs block/sta.tcl at
-both corners, which writes the SDF. ``make block-sim`` then runs every
+``make block-netlist`` synthesises the block with Yosys onto the kit's
+and the library's typical Liberty (block/synth.tcl) and runs
+block/sta.tcl at both corners, which writes the SDF. ``make block-sim`` then runs every
 case below at typ and slow in Icarus, on the netlist with the SDF of
 the corner, and block/bench/check_steps.tcl reads each run's log. The
 bench drives each ring's tap as a clock of fixed period, from the
@@ -244,7 +244,7 @@ unequal rates, a counter clock without a step, a grant that falls while
 its request is still high, an unknown value, and a missing, cut or
 garbled log. tests/block holds a log for each of these faults.
 
-.. list-table:: Results of ``make block-sim`` at commit @TRACKER@
+.. list-table:: Results of ``make block-sim`` at commit 8c4fd5a
    :header-rows: 1
 
    * - cases

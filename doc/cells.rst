@@ -316,9 +316,10 @@ request's half-supply crossing to the winning grant's.
 
 The slow corner misses the resolution limit. The grant's load is
 charged from the other latch output through the filter, so it slows
-the latch itself, and no arrangement of the 16 image devices within
-four tiles resolved faster at slow before layout (design review A1).
-signoff/pending keeps the row open with the figure.
+the latch itself. Of the schematic variants tried before layout that
+fit four tiles, the fastest gave 442 ps at slow, still over the limit
+(design review A1). signoff/pending keeps the row open with the
+figure.
 
 The nearest kit arrangement, two sg13g2_nand2_1, takes 14.5 um2 but has
 no filter, so its grants can rise together while it is undecided.

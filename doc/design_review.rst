@@ -422,12 +422,13 @@ These came from drawing, characterising and benching sr_arbiter_1.
        doubled filter gave 373 ps and 693 ps, since the grant's load is
        charged from the other latch output and slows the latch. Runs of
        schematic variants outside the repository.
-     - A second request NMOS in parallel in each NAND, the one doubling
-       that fits four tiles beside the filters: 255 ps and 463 ps
-       before layout. After layout the cell gives 280 ps at typ and
-       518 ps at slow. A faster cell needs a fifth tile, for a buffer
-       that takes the grant's load off the latch, against the area
-       goal of 29.04 um2.
+     - A second request NMOS in parallel in each NAND: 255 ps and
+       463 ps before layout. After layout the cell gives 280 ps at typ
+       and 518 ps at slow. A second feedback PMOS as well, which also
+       fits four tiles, gave 442 ps at slow before layout, still over
+       the limit, and was not drawn. A buffer that takes the grant's
+       load off the latch needs a fifth tile, against the area goal of
+       29.04 um2.
      - spec row arbiter_resolution, and the second deck of
        benches/arbiter_check.tcl within 10%
      - open: pending row with the figure

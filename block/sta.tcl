@@ -254,6 +254,8 @@ foreach ring {a b} {
 set loop [tcl::mathfunc::max {*}$loops]
 
 # Budget: a quarter of the prescaled period, the ratio from the netlist
+# The ring frequencies are set a little above the ring bench's 0.933 and
+# 0.580 GHz, which shortens the budget.
 set ratio [expr {1 << [llength [get_cells prescale_a_*]]}]
 set prescaled_period [expr {$ratio / [dict get $corners $corner ring_ghz]}]
 set budget [expr {$prescaled_period / 4.0}]
@@ -329,12 +331,13 @@ figure state_margin_ns $state
 say "arcs and paths in $report"
 
 # Verdict
-# The loop budget depends on the prescaler's ratio, which the plan
-# chooses from these figures, so it is reported and not held.
+# Hold the loop to a quarter of the prescaled period, so that each ring's
+# next event finds its register free with two events served at once.
 if {$loop > $budget} {
     say [format "loop over budget at %s: %.3f ns against %.3f ns, a quarter of the prescaled period" $corner $loop $budget]
 }
-foreach {name value} [list setup_margin $setup hold_margin $hold counter_hold_margin $counter_hold state_margin $state] {
+foreach {name value} [list setup_margin $setup hold_margin $hold counter_hold_margin $counter_hold state_margin $state \
+        loop_slack [expr {$budget - $loop}]] {
     if {$value < 0} {
         lappend failures $name
     }

@@ -181,7 +181,8 @@ of the two.
    * - ring period from the Liberty arcs in STA
      - 1.089
      - 1.786
-   * - prescaled period, 16 ring periods
+   * - prescaled period, 16 ring periods at 0.95 GHz (typ) and
+       0.58 GHz (slow), near the ring bench's 0.933 and 0.580 GHz
      - 16.842
      - 27.586
    * - loop budget, a quarter of it
@@ -194,7 +195,8 @@ the prescaled period. A divide by 8 leaves 2.105 ns at typ and 3.448 ns
 at slow, less than the loop, and a shorter chain cannot close the gap
 because the chain runs twice in the loop and the setup margin needs
 it. The prescalers therefore divide by 16, which leaves 1.580 ns at typ
-and 2.718 ns at slow. These figures come before layout. The routed
+and 2.718 ns at slow. block/sta.tcl fails when the loop exceeds the
+budget. These figures come before layout. The routed
 block's loop time replaces them when the block is routed.
 
 Gate-level test

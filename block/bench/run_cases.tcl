@@ -47,12 +47,9 @@ namespace eval cases {
     variable step_extra 100
 
     # Known misses: CORNER/CASE and the reason the design fails it
-    variable misses {
-        typ/skew_0.0 "both requests reach sr_arbiter_1 in the same time step, and its model grants X,\
-            the metastable state, which gate level cannot resolve; the arbiter bench covers it at 1 ps"
-        slow/skew_0.0 "both requests reach sr_arbiter_1 in the same time step, and its model grants X,\
-            the metastable state, which gate level cannot resolve; the arbiter bench covers it at 1 ps"
-    }
+    variable tie "both requests reach sr_arbiter_1 in the same time step, and its model grants X,\
+        the metastable state, which gate level cannot resolve; the arbiter bench covers it at 1 ps"
+    variable misses [list typ/skew_0.0 $tie slow/skew_0.0 $tie]
 
     # Prescalers' ratio, from the netlist
     variable divide 0
@@ -69,13 +66,6 @@ namespace eval cases {
 proc cases::say {text} {
     puts "block sim: $text"
     flush stdout
-}
-
-proc cases::write_file {path text} {
-    file mkdir [file dirname $path]
-    set file [open $path w]
-    puts -nonewline $file $text
-    close $file
 }
 
 # Ratio of a ring's prescaler, from the netlist
@@ -195,7 +185,7 @@ proc cases::prepare {} {
     file mkdir $work
     say "netlist $netlist with plain names for Icarus"
     set text [icarus::netlist [icarus::text_of $netlist]]
-    write_file [file join $work puf_tracker.v] $text
+    char::write_text [file join $work puf_tracker.v] $text
     set divide [divide_ratio $text a]
     if {[divide_ratio $text b] != $divide} {
         error "the prescalers of ring A and ring B divide by $divide and [divide_ratio $text b]"
@@ -211,7 +201,7 @@ proc cases::prepare {} {
     set units [icarus::time_units $sources]
     foreach corner $corners {
         set text [icarus::text_of [dict get $sdf $corner]]
-        write_file [file join $work $corner.sdf] [icarus::sdf $text $units]
+        char::write_text [file join $work $corner.sdf] [icarus::sdf $text $units]
         set zero [icarus::zero_arcs $text]
         say "$corner: SDF [dict get $sdf $corner] in each cell's time unit, conditional paths merged"
         if {[llength $zero] > 0} {

@@ -20,7 +20,7 @@ EXTRACTED := $(addprefix build/extracted/,$(addsuffix .spice,$(CELLS)))
 BUILT_LIB := $(addprefix build/lib/sown_ring_,$(addsuffix .lib,$(CORNERS)))
 BUILT_VERILOG := $(addprefix build/verilog/,$(addsuffix .v,$(CELLS)))
 
-.PHONY: all cells lef extract lib verilog block-netlist block-sim views test signoff doc clean
+.PHONY: all cells lef extract lib verilog block-netlist block block-sim views test signoff doc clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -75,6 +75,31 @@ build/block/puf_tracker.v: block/rtl/puf_tracker.v block/synth.tcl $(wildcard li
 
 build/block/puf_tracker_%.sdf: build/block/puf_tracker.v block/sta.tcl $(wildcard lib/*.lib)
 	set -o pipefail; PDK_ROOT=$(PDK_ROOT) STA_CORNER=$* sta -no_init -no_splash -exit block/sta.tcl | tee build/block/sta_$*.log
+
+# Routed tracker block with the ring templates, by OpenROAD-flow-scripts
+# The flow runs whole each time, from the netlist of block/synth.tcl.
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_CORES ?= $(shell nproc)
+FLOW_WORK := build/block/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/puf_tracker/base
+BLOCK_FLOW_SOURCES := block/config.mk block/puf_tracker.sdc block/make_tracks.tcl block/connect.tcl \
+	block/template.tcl block/template_place.tcl block/template_wire.tcl
+BLOCK_ROUTED := $(addprefix build/block/6_final.,odb gds v spef)
+
+block: build/block/6_final.odb
+
+build/block/6_final.odb: build/block/puf_tracker.v $(BLOCK_FLOW_SOURCES) $(GDS) $(wildcard lef/*.lef lib/*.lib)
+	rm -rf $(FLOW_WORK) $(BLOCK_ROUTED)
+	@echo "block: OpenROAD-flow-scripts on $(FLOW_CORES) cores, log in build/block/flow.log"
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+		PROJECT=$(CURDIR) WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=$(FLOW_CORES) \
+		> build/block/flow.log 2>&1 || { tail -40 build/block/flow.log; exit 1; }
+	@grep '^template:' build/block/flow.log
+	@sed -n '/^Log .*Elapsed/,/^Total/p' build/block/flow.log | tail -1
+	cp $(addprefix $(FLOW_RESULTS)/6_final.,gds v spef) build/block/
+	cp $(FLOW_RESULTS)/6_final.odb $@
+
+$(filter-out %.odb,$(BLOCK_ROUTED)): build/block/6_final.odb
 
 # Gate-level cases of the tracker block at both corners
 BLOCK_JOBS ?= 2

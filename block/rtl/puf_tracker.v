@@ -9,12 +9,18 @@ module puf_ring (
 );
 
   (* keep, dont_touch = "true" *) wire enable_high;
+  (* keep, dont_touch = "true" *) wire enable_stage;
   (* keep, dont_touch = "true" *) wire node_0, node_1, node_2, node_3, node_4, node_5, node_6;
   (* keep, dont_touch = "true" *) wire node_7, node_8, node_9, node_10, node_11, node_12, node_13;
 
   (* keep, dont_touch = "true" *) sg13g2_tiehi tie (.L_HI(enable_high));
 
-  (* keep, dont_touch = "true" *) sr_ring_stage_1 stage_0 (.A(tap), .EN(enable), .Y(node_0));
+  // Entry buffer
+  // The router cannot join a drawn stub, so enable enters each ring
+  // through a buffer at the same place beside its template.
+  (* keep, dont_touch = "true" *) sg13g2_buf_1 enable_buffer (.A(enable), .X(enable_stage));
+
+  (* keep, dont_touch = "true" *) sr_ring_stage_1 stage_0 (.A(tap), .EN(enable_stage), .Y(node_0));
   (* keep, dont_touch = "true" *) sr_ring_stage_1 stage_1 (.A(node_0), .EN(enable_high), .Y(node_1));
   (* keep, dont_touch = "true" *) sr_ring_stage_1 stage_2 (.A(node_1), .EN(enable_high), .Y(node_2));
   (* keep, dont_touch = "true" *) sr_ring_stage_1 stage_3 (.A(node_2), .EN(enable_high), .Y(node_3));

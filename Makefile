@@ -73,7 +73,7 @@ build/block/puf_tracker.v: block/rtl/puf_tracker.v block/synth.tcl $(wildcard li
 	@mkdir -p build/block
 	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/block/synth.log -c block/synth.tcl
 
-build/block/puf_tracker_%.sdf: build/block/puf_tracker.v block/sta.tcl $(wildcard lib/*.lib)
+build/block/puf_tracker_%.sdf: build/block/puf_tracker.v block/sta.tcl block/stages.tcl $(wildcard lib/*.lib)
 	set -o pipefail; PDK_ROOT=$(PDK_ROOT) STA_CORNER=$* sta -no_init -no_splash -exit block/sta.tcl | tee build/block/sta_$*.log
 
 # Routed tracker block with the ring templates, by OpenROAD-flow-scripts
@@ -86,7 +86,11 @@ BLOCK_FLOW_SOURCES := block/config.mk block/puf_tracker.sdc block/make_tracks.tc
 	block/template.tcl block/template_place.tcl block/template_wire.tcl
 BLOCK_ROUTED := $(addprefix build/block/6_final.,odb gds v spef)
 
+# Check that the two ring templates are alike after the flow
 block: build/block/6_final.odb
+	TEMPLATE_ODB=build/block/6_final.odb TEMPLATE_DUMP=build/block/template_dump.txt \
+		openroad -no_init -no_splash -exit block/template_dump.tcl
+	tclsh block/template_check.tcl build/block/template_dump.txt
 
 build/block/6_final.odb: build/block/puf_tracker.v $(BLOCK_FLOW_SOURCES) $(GDS) $(wildcard lef/*.lef lib/*.lib)
 	rm -rf $(FLOW_WORK) $(BLOCK_ROUTED)
@@ -101,11 +105,19 @@ build/block/6_final.odb: build/block/puf_tracker.v $(BLOCK_FLOW_SOURCES) $(GDS) 
 
 $(filter-out %.odb,$(BLOCK_ROUTED)): build/block/6_final.odb
 
-# Gate-level cases of the tracker block at both corners
+# Routed tracker block: timing and SDF at each corner, with its parasitics
+BLOCK_ROUTED_SDF := build/block/routed/puf_tracker_typ.sdf build/block/routed/puf_tracker_slow.sdf
+
+build/block/routed/puf_tracker_%.sdf: build/block/6_final.odb block/sta.tcl block/stages.tcl $(wildcard lib/*.lib)
+	@mkdir -p build/block/routed
+	set -o pipefail; PDK_ROOT=$(PDK_ROOT) STA_BLOCK=routed STA_CORNER=$* sta -no_init -no_splash -exit block/sta.tcl | tee build/block/routed/sta_$*.log
+
+# Gate-level cases of the tracker block at both corners, synthesised then routed
 BLOCK_JOBS ?= 2
 
-block-sim: build/block/puf_tracker.v $(BLOCK_SDF)
+block-sim: build/block/puf_tracker.v $(BLOCK_SDF) build/block/6_final.odb $(BLOCK_ROUTED_SDF)
 	PDK_ROOT=$(PDK_ROOT) tclsh block/bench/run_cases.tcl --jobs $(BLOCK_JOBS)
+	PDK_ROOT=$(PDK_ROOT) tclsh block/bench/run_cases.tcl --jobs $(BLOCK_JOBS) --block routed
 
 # Committed views from the build
 views: all
@@ -113,8 +125,9 @@ views: all
 	cp $(BUILT_LIB) lib/
 	cp $(BUILT_VERILOG) cells/
 
-# Central cells, the tracker block's gate-level cases, own tests, then sign-off
+# Central cells, the routed tracker block, its gate-level cases, own tests, then sign-off
 test: all
+	$(MAKE) block
 	$(MAKE) block-sim
 	$(MAKE) -C tests
 	signoff run $(CONFIG)
@@ -122,12 +135,19 @@ test: all
 signoff: all
 	signoff run $(CONFIG)
 
-# Datasheet figures: the mismatch histogram of the last signoff run, the arbiter's sweep
-doc: build/extracted/sr_arbiter_1.spice
+# Datasheet figures: the mismatch histogram of the last signoff run, the arbiter's sweep,
+# pictures and figures of the routed tracker block
+doc: build/extracted/sr_arbiter_1.spice build/block/6_final.odb
 	tclsh doc/histogram.tcl build/signoff/sown_ring/spec build/doc/pair_histogram.svg
 	for corner in typ slow; do \
 		PDK_ROOT=$(PDK_ROOT) tclsh doc/arbiter_sweep.tcl build/extracted/sr_arbiter_1.spice build/doc --corner $$corner || exit 1; \
 	done
+	TEMPLATE_BOXES_ODB=build/block/6_final.odb TEMPLATE_BOXES_OUT=build/doc/template_boxes.txt \
+		openroad -no_splash -no_init -exit doc/template_boxes.tcl
+	$(PYTHON) doc/block_pictures.py build/block/6_final.gds build/doc/template_boxes.txt \
+		$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp build/doc
+	ROUTED_FIGURES_BLOCK=build/block ROUTED_FIGURES_OUT=build/doc/routed_figures.txt \
+		openroad -no_splash -no_init -exit doc/routed_figures.tcl
 
 clean:
 	rm -rf build

@@ -15,3 +15,8 @@ puts "connect: [llength [get_cells -hier *]] instances, dont_touch from $::env(D
 # repair_design stops with RSZ-3006 when it would buffer a net whose loads
 # are dont_touch registers, so the net is left as it is.
 set_dont_touch [get_nets run_n]
+
+# Direction as synthesis drew it
+# repair_design put two sg13g2_buf_1 after direction_buffer, which took
+# 0.15 ns of the direction's 0.19 ns setup margin at typ.
+set_dont_touch [get_nets direction]

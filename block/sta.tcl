@@ -1,5 +1,7 @@
 # Static timing of puf_tracker
 
+source [file join [file dirname [info script]] stages.tcl]
+
 # Corner from STA_CORNER, typ or slow
 set corner typ
 if {[info exists ::env(STA_CORNER)]} {
@@ -13,11 +15,29 @@ if {![dict exists $corners $corner]} {
     puts "sta: unknown corner $corner, typ or slow"
     exit 2
 }
+
+# Block from STA_BLOCK, netlist or routed
+# The routed block has its parasitics; each writes to its own folder.
+set block netlist
+if {[info exists ::env(STA_BLOCK)]} {
+    set block $::env(STA_BLOCK)
+}
+if {[catch {stage::files $block} files]} {
+    puts "sta: $files"
+    exit 2
+}
+set netlist [dict get $files netlist]
+set spef [dict get $files spef]
+if {[catch {stage::present [list $netlist $spef]} message]} {
+    puts "sta: $block block: $message"
+    exit 2
+}
+set folder [dict get $files folder]
+set sdf [stage::sdf $files $corner]
+set report [file join $folder sta_$corner.txt]
+
 set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/[dict get $corners $corner kit].lib
 set library lib/[dict get $corners $corner library].lib
-set netlist build/block/puf_tracker.v
-set sdf build/block/puf_tracker_$corner.sdf
-set report build/block/sta_$corner.txt
 set failures {}
 
 proc say {text} {
@@ -51,9 +71,10 @@ proc keep_report {title command} {
     note "\n== $title\n$output"
 }
 
-say "corner $corner: $kit, $library"
+say "block $block ($netlist), corner $corner: $kit, $library"
 read_liberty $kit
 read_liberty $library
+file mkdir $folder
 file delete $report
 
 # Reset arcs of the request registers are on the handshake loop
@@ -64,7 +85,9 @@ set sta_preset_clear_arcs_enabled 1
 # gives that edge no delay, which here would be a grant or a chain arc. So
 # each analysis cuts the loops itself, at load pins: the pin moves to a
 # net of its own, its capacitance stays on the old net as a load, and its
-# slew is the old net's driver slew, assigned until it settles.
+# slew is the old net's driver slew, assigned until it settles. A cut
+# drops the old net's parasitics, so their wire capacitance joins that
+# load, and the net's wires then count as no delay.
 proc cut_loops {pins} {
     set cuts {}
     set added {}
@@ -76,7 +99,7 @@ proc cut_loops {pins} {
         set cell [get_cells -of_objects $pin]
         set port [get_lib_pins */[get_property $cell ref_name]/[get_property $pin lib_pin_name]]
         if {![dict exists $added $net_name]} {
-            dict set added $net_name 0.0
+            dict set added $net_name [sta::capacitance_sta_ui [$net wire_capacitance [sta::cmd_scene] max]]
         }
         dict set added $net_name [expr {[dict get $added $net_name] + [get_property $port capacitance]}]
         disconnect_pin $net_name $pin
@@ -104,11 +127,44 @@ proc cut_loops {pins} {
     if {$change >= 1e-4} {
         error "slews at the loop cuts did not settle"
     }
-    set edges [sta::with_output_to_variable output {report_disabled_edges}]
+    sta::with_output_to_variable edges {report_disabled_edges}
     if {[regexp -line {^.* loop$} $edges line]} {
         error "loop left after the cuts: $line"
     }
     say "[llength $pins] loop cuts, slews settled in $round rounds"
+}
+
+# Netlist, with the parasitics of the routed block
+proc load_block {} {
+    global netlist spef
+    read_verilog $netlist
+    link_design puf_tracker
+    if {$spef ne ""} {
+        read_spef $spef
+    }
+}
+
+# Nets without parasitics
+# OpenRCX writes none for special nets, which in this block are the ring
+# nets drawn by block/template_wire.tcl; any other net without them, save
+# one with no load, means that the SPEF is not the netlist's. A net with
+# parasitics has wire capacitance.
+proc bare_nets {} {
+    set bare {}
+    foreach net [get_nets *] {
+        if {[$net wire_capacitance [sta::cmd_scene] max] > 0.0} {
+            continue
+        }
+        if {[llength [get_pins -of_objects $net]] + [llength [get_ports -quiet -of_objects $net]] < 2} {
+            continue
+        }
+        lappend bare [get_full_name $net]
+    }
+    set others [lsearch -all -inline -not -regexp $bare {^ring_[ab]_}]
+    if {[llength $others] > 0} {
+        error "[llength $others] nets have no parasitics in the SPEF: [join $others {, }]"
+    }
+    return [lsort -dictionary $bare]
 }
 
 # Delay of a chain of arcs
@@ -221,8 +277,17 @@ proc counter_data_pins {} {
 # Timing, SDF and handshake loop
 # Cut where the loops enter the arbiter and where each ring closes.
 say "analysis 1: loops cut at the arbiter's requests and the rings"
-read_verilog $netlist
-link_design puf_tracker
+load_block
+
+# Notes on the parasitics
+if {$spef ne ""} {
+    set bare [bare_nets]
+    say "note: $spef has no parasitics for the [llength $bare] ring nets, special nets that OpenRCX\
+        leaves out, so they carry pin loads only"
+    say "note: $spef holds one RC corner, which typ and slow both read; the slow corner differs by its Liberty only"
+    note "== parasitics\n$spef, one RC corner, read alike at typ and slow\nring nets with pin loads only:\
+        [join $bare {, }]\n"
+}
 cut_loops {arbiter/REQ_A arbiter/REQ_B ring_a_stage_0/A ring_b_stage_0/A}
 
 say "writing $sdf"
@@ -304,8 +369,7 @@ keep_report "counter state at the shortest counter clock period" {
 # the clock starts at the OR and runs through the acknowledge, the
 # register's reset and the arbiter to the grant's fall at the counter.
 say "analysis 2: loops cut at the grant OR, the request gates' admit inputs and the acknowledges' grant inputs"
-read_verilog $netlist
-link_design puf_tracker
+load_block
 cut_loops {grant_gate/A grant_gate/B request_gate_a/B request_gate_b/B acknowledge_a/A1 acknowledge_b/A1 ring_a_stage_0/A ring_b_stage_0/A}
 create_clock -name counter_clock -period $period [get_pins grant_gate/X]
 set_propagated_clock [all_clocks]

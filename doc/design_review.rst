@@ -184,7 +184,10 @@ Findings of the second review
        rings are to be routed so that one is a translated copy of the
        other, locked before the rest is routed.
      - extracted block simulation of puf_tracker
-     - waits for the tracker block; the rule stands in the pending row
+     - partly covered. The rings are translated templates with drawn
+       wires, and the template check fails on any difference between
+       them (doc/tracker.rst). The offset figure waits for the
+       extracted block simulation, in the pending row
        library:block:puf_tracker
    * - S2
      - high
@@ -257,7 +260,8 @@ Findings of the review of the changed tracker plan
        wiring. ``enable`` enters at the same relative stub, and the
        first prescaler stage sits outside the blockage.
      - routed check of puf_tracker
-     - waits for the tracker block
+     - covered now. The routed check passed DRC and LVS of the block in
+       the CI run of commit XXXXXXX
    * - T2
      - high
      - One femtofarad on one node slows a 15-stage ring by about 1.3%,
@@ -270,7 +274,10 @@ Findings of the review of the changed tracker plan
        translation by an even number of rows or a multiple of the
        75.6 um strap pitch.
      - extracted block simulation, offset at most 0.1%
-     - waits for the tracker block
+     - partly covered. The template check holds the halo, the
+       translation and the supply shapes in both halos alike
+       (doc/tracker.rst). The offset figure waits for the extracted
+       block simulation, in the pending row library:block:puf_tracker
    * - T3
      - high
      - The budget gives 20 CPU minutes to characterisation, but a
@@ -292,7 +299,8 @@ Findings of the review of the changed tracker plan
        first. The block uses the committed Liberty of every cell, which
        the rebuilt check holds equal to the one built later in the run.
      - CI on a clean clone
-     - waits for the tracker block
+     - covered now for the cells built so far, in the CI run of commit
+       XXXXXXX. sr_dffr_1 is not built yet
    * - T5
      - medium
      - The block's rings deliver at most two events per prescaled
@@ -524,3 +532,89 @@ netlist.
        high, and the checker fails on it.
      - block/bench/check_steps.tcl and its tests
      - covered now
+
+Findings of the routed tracker
+------------------------------
+
+These came from placing and routing puf_tracker with OpenROAD-flow-scripts
+and the ring templates of block/template.tcl.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 22 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - P1
+     - high
+     - The template nets are special nets, which the global and
+       detailed routers leave alone. A stub drawn on ``enable`` would
+       leave the router to join its routed wire to special wiring of
+       the same net, which the flow was not tried on.
+     - Each ring has an entry buffer, sg13g2_buf_1, at the same place
+       left of its halo. The router routes ``enable`` to the two
+       buffers' inputs, and the stub from each buffer's output to
+       stage 0's EN is drawn in the template.
+     - template check (the buffers' offsets and the stub's shapes);
+       gate-level cases on the routed netlist
+     - covered now
+   * - P2
+     - high
+     - The placer's check counts a special wire over a cell's pin layer
+       as a blocked site. With the ring wires drawn before placement,
+       all 36 template cells failed "Blocked layers" and the flow
+       stopped at detailed placement. Fixed cells under a placement
+       blockage failed "Placed in rows" as well.
+     - After the power grid, block/template_place.tcl only reserves:
+       it fixes the cells, marks the nets special, blocks routing over
+       the template and its halo and over each wire outside the halo
+       with 0.3 um clearance, and fills the guard slots with the
+       template's own fill cells. Placement is blocked in the halo
+       only. block/template_wire.tcl draws the wires after fill, before
+       the flow writes 6_final.odb.
+     - ``make block``; routed check
+     - covered now
+   * - P3
+     - high
+     - A TopMetal1 strap crosses both templates and drops supply via
+       stacks onto the rails. The guard's first top bar, on Metal2 over
+       the VDD rail, touched the stack's Metal2, and the routed LVS
+       found VDD and VSS shorted.
+     - The top bar runs at 3.20 to 3.40 um, under the VDD rail and
+       0.235 um from the stack. The stacks fall alike in both rings, as
+       the translation keeps the strap's x, and the template check
+       compares the supply shapes in both halos.
+     - routed check (LVS); template check
+     - covered now
+   * - P4
+     - medium
+     - A Via2 pad on Metal2 is 0.21 um wide. On the stage's 0.20 um
+       Metal2 for Y, and beside the stack on A, it left 0.205 um of
+       Metal2 space, 30 M2.b errors in the routed DRC.
+     - The pickup on Y sits 5 nm left of the strip's centre and the
+       stack on A 5 nm right of the pin's.
+     - routed check (DRC)
+     - covered now
+   * - P5
+     - medium
+     - repair_design stopped with RSZ-3006 on the run reset net
+       run_n, whose loads are dont_touch registers.
+     - block/connect.tcl makes run_n dont_touch, so its slew is left as
+       synthesis drew it, and the routed SDF carries it into the
+       gate-level cases.
+     - ``make block``; gate-level cases on the routed netlist
+     - covered now
+   * - P6
+     - medium
+     - OpenRCX writes no parasitics for special nets, so in the routed
+       SDF the ring nets carry their pin loads only, and the gate-level
+       cases run the rings without their wiring.
+     - None in the gate-level flow, whose rings are driven by the bench
+       at fixed periods. The rings with their wiring are the extracted
+       block simulation's.
+     - extracted block simulation
+     - waits for it, in the pending row library:block:puf_tracker

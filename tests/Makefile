@@ -6,9 +6,9 @@ ROOT := $(abspath ..)
 export FLOW_HOME ?= /opt/orfs/flow
 CELLS := sr_ring_stage_1 sr_arbiter_1
 
-.PHONY: all image image-check pinaccess pinaccess-check lefpins lefpins-check char crosscheck benches doc block
+.PHONY: all image image-check pinaccess pinaccess-check lefpins lefpins-check char crosscheck benches doc block template
 
-all: image-check image pinaccess-check pinaccess lefpins-check lefpins char crosscheck benches doc block
+all: image-check image pinaccess-check pinaccess lefpins-check lefpins char crosscheck benches doc block template
 
 # Image rule on every built cell
 image-check:
@@ -66,10 +66,26 @@ doc:
 	cd $(ROOT) && tclsh tests/doc/test_histogram.tcl
 	@echo "tests: arbiter sweep"
 	cd $(ROOT) && tclsh tests/doc/test_arbiter_sweep.tcl
+	@echo "tests: routed block figures"
+	cd $(ROOT) && tclsh tests/doc/test_routed_figures.tcl
+	@echo "tests: routed block pictures and template boxes"
+	cd $(ROOT) && PYTHON_EXE=$(PYTHON) tclsh tests/doc/test_block_pictures.tcl
 
-# Tracker block: step checker of the gate-level log, netlist and SDF for Icarus
+# Tracker block: step checker of the gate-level log, netlist and SDF for Icarus,
+# block stages with the block selection of sta.tcl and run_cases.tcl
 block:
 	@echo "tests: step checker of the tracker block"
 	cd $(ROOT) && tclsh tests/block/test_check_steps.tcl
 	@echo "tests: netlist and SDF for Icarus"
 	cd $(ROOT) && tclsh tests/block/test_icarus_sdf.tcl
+	@echo "tests: block stages and the block selection of sta.tcl"
+	cd $(ROOT) && tclsh tests/block/test_stages.tcl
+	@echo "tests: block selection and probe check of the gate-level cases"
+	cd $(ROOT) && tclsh tests/block/test_run_cases.tcl
+
+# Template check of the tracker block: its cases, then damaged copies of the routed block
+template:
+	@echo "tests: template check cases"
+	cd $(ROOT) && tclsh tests/template/test_template_check.tcl
+	@echo "tests: template check on the routed block"
+	cd $(ROOT) && openroad -no_init -no_splash -exit tests/template/test_template_block.tcl

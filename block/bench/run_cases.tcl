@@ -1,11 +1,17 @@
 # Gate-level cases of the tracker block
 #
-# Usage: tclsh block/bench/run_cases.tcl [--jobs N] [--only PATTERN] [--block FOLDER]
+# Usage: tclsh block/bench/run_cases.tcl [--jobs N] [--only PATTERN] [--block netlist|routed]
 #
-# Runs block/bench/puf_tracker_bench.v on FOLDER/puf_tracker.v with the
-# delays of FOLDER/puf_tracker_CORNER.sdf, every case at the typical and
-# the slow corner, and judges each log with check_steps.tcl. FOLDER is
-# build/block unless given; each run has its folder FOLDER/sim/CORNER/CASE.
+# Runs block/bench/puf_tracker_bench.v on the block's netlist with the
+# delays of its SDF, every case at the typical and the slow corner, and
+# judges each log with check_steps.tcl. The block is the synthesised
+# netlist unless given, and block/stages.tcl names its files: the
+# netlist build/block/puf_tracker.v with build/block/puf_tracker_CORNER.sdf,
+# or the routed build/block/6_final.v with
+# build/block/routed/puf_tracker_CORNER.sdf. Each run has its folder
+# sim/CORNER/CASE beside the SDF. On the routed block, each net that the
+# bench reads or forces must be on the same cell pins as in the
+# synthesised netlist.
 # The taps run at the ring period that benches/ring_liberty.tcl predicts
 # from the corner's Liberty. A run with unequal rates goes on until it
 # has passed 64 net steps, so that test wraps; a run with equal rates
@@ -17,13 +23,15 @@
 
 set bench_folder [file dirname [file normalize [info script]]]
 source [file join $bench_folder .. .. benches ring_liberty.tcl]
+source [file join $bench_folder .. stages.tcl]
 source [file join $bench_folder check_steps.tcl]
 source [file join $bench_folder icarus_sdf.tcl]
 
 namespace eval cases {
     variable root [file normalize [file join $::bench_folder .. ..]]
     variable bench [file join $::bench_folder puf_tracker_bench.v]
-    variable block build/block
+    variable block netlist
+    variable work ""
     variable corners {typ slow}
     variable liberty {typ lib/sown_ring_typ_1p20V_25C.lib slow lib/sown_ring_slow_1p08V_125C.lib}
     variable cells {cells/sr_ring_stage_1.v cells/sr_arbiter_1.v}
@@ -46,10 +54,16 @@ namespace eval cases {
     variable step_share 2.0
     variable step_extra 100
 
-    # Known misses: CORNER/CASE and the reason the design fails it
+    # Known misses of each block: CORNER/CASE and the reason the design fails it
+    # The routed block has none: its two rings' prescalers and request
+    # registers drive unlike wires, so at skew 0 the two events arrive
+    # apart and the arbiter meets no tie.
     variable tie "both requests reach sr_arbiter_1 in the same time step, and its model grants X,\
         the metastable state, which gate level cannot resolve; the arbiter bench covers it at 1 ps"
-    variable misses [list typ/skew_0.0 $tie slow/skew_0.0 $tie]
+    variable known_misses [dict create netlist [list typ/skew_0.0 $tie slow/skew_0.0 $tie] routed {}]
+
+    # Known misses of the block in this run
+    variable misses {}
 
     # Prescalers' ratio, from the netlist
     variable divide 0
@@ -68,6 +82,19 @@ proc cases::say {text} {
     flush stdout
 }
 
+# Cells of a netlist, each as its type, its name and a dict of pin to net
+proc cases::cells {text} {
+    set cells {}
+    foreach {match type name body} [regexp -all -inline {(\w+)\s+(\w+)\s*\(([^;]*)\);} $text] {
+        set pins [dict create]
+        foreach {match pin net} [regexp -all -inline {\.(\w+)\s*\(\s*([^()]*?)\s*\)} $body] {
+            dict set pins $pin $net
+        }
+        lappend cells [list $type $name $pins]
+    }
+    return $cells
+}
+
 # Ratio of a ring's prescaler, from the netlist
 #
 # Follows the ripple chain of registers from the ring's tap, each
@@ -75,11 +102,8 @@ proc cases::say {text} {
 proc cases::divide_ratio {text ring} {
     set clocked [dict create]
     set outputs [dict create]
-    foreach {match type name body} [regexp -all -inline {(\w+)\s+(\w+)\s*\(([^;]*)\);} $text] {
-        set pins [dict create]
-        foreach {match pin net} [regexp -all -inline {\.(\w+)\s*\(\s*([^()]*?)\s*\)} $body] {
-            dict set pins $pin $net
-        }
+    foreach cell [cells $text] {
+        lassign $cell type name pins
         if {[dict exists $pins CLK]} {
             dict lappend clocked [dict get $pins CLK] $name
             dict set outputs $name [lmap pin {Q Q_N} {expr {[dict exists $pins $pin] ? [dict get $pins $pin] : ""}}]
@@ -101,6 +125,45 @@ proc cases::divide_ratio {text ring} {
         set nets [dict get $outputs [lindex $next 0]]
     }
     return [expr {1 << $stages}]
+}
+
+# Nets that the bench reads or forces inside the block
+proc cases::probes {bench_text} {
+    set nets [lmap {match net} [regexp -all -inline {\mdut\.(\w+)} $bench_text] {set net}]
+    return [lsort -unique $nets]
+}
+
+# Cell pins of each net, as sorted INSTANCE/PIN names
+proc cases::net_pins {text nets} {
+    set pins [dict create]
+    foreach net $nets {
+        dict set pins $net {}
+    }
+    foreach cell [cells $text] {
+        lassign $cell type name connections
+        dict for {pin net} $connections {
+            if {[dict exists $pins $net]} {
+                dict lappend pins $net $name/$pin
+            }
+        }
+    }
+    return [dict map {net list} $pins {lsort $list}]
+}
+
+# Fail on a net that is not on the same cell pins in both netlists
+#
+# A net that the flow buffered or renamed would leave the bench reading
+# or forcing another point of the circuit than the one its checks mean.
+proc cases::same_pins {reference text nets} {
+    set wanted [net_pins $reference $nets]
+    set found [net_pins $text $nets]
+    foreach net $nets {
+        if {[dict get $found $net] ne [dict get $wanted $net]} {
+            set pins [expr {[llength [dict get $found $net]] > 0 ? [join [dict get $found $net] {, }] : "no cell pin"}]
+            error "net $net, which the bench probes, is on $pins, not on [join [dict get $wanted $net] {, }]\
+                as in the synthesised netlist"
+        }
+    }
 }
 
 # Case list of one corner
@@ -166,25 +229,32 @@ proc cases::limits {case} {
 # Bench, netlist and SDF as Icarus reads them
 proc cases::prepare {} {
     variable block
+    variable work
     variable corners
     variable bench
     variable cells
     variable kit_verilog
     variable divide
-    set netlist [file join $block puf_tracker.v]
-    set work [file join $block sim]
+    set files [stage::files $block]
+    set netlist [dict get $files netlist]
+    set work [file join [dict get $files folder] sim]
     set sdf [dict create]
     foreach corner $corners {
-        dict set sdf $corner [file join $block puf_tracker_$corner.sdf]
+        dict set sdf $corner [stage::sdf $files $corner]
     }
-    foreach path [list $netlist {*}[dict values $sdf]] {
-        if {![file exists $path]} {
-            error "$path does not exist"
-        }
+    stage::present [list $netlist {*}[dict values $sdf]]
+    say "block $block: netlist $netlist with plain names for Icarus"
+    set text [icarus::netlist [icarus::text_of $netlist]]
+
+    # Probes on the cell pins of the synthesised netlist
+    if {$block ne "netlist"} {
+        set reference [dict get [stage::files netlist] netlist]
+        stage::present [list $reference]
+        set probed [probes [icarus::text_of $bench]]
+        same_pins [icarus::netlist [icarus::text_of $reference]] $text $probed
+        say "probed nets on the same cell pins as in $reference: [join $probed {, }]"
     }
     file mkdir $work
-    say "netlist $netlist with plain names for Icarus"
-    set text [icarus::netlist [icarus::text_of $netlist]]
     char::write_text [file join $work puf_tracker.v] $text
     set divide [divide_ratio $text a]
     if {[divide_ratio $text b] != $divide} {
@@ -263,12 +333,11 @@ proc cases::events_in_pulses {log ring} {
 
 # Start one run in its folder
 proc cases::launch {program corner case} {
-    variable block
+    variable work
     variable running
     variable lead
     variable settle
     set name [dict get $case name]
-    set work [file join $block sim]
     set folder [file join $work $corner $name]
     file delete -force $folder
     file mkdir $folder
@@ -468,6 +537,8 @@ proc cases::main {arguments} {
     variable corners
     variable liberty
     variable queue
+    variable known_misses
+    variable misses
     foreach {option value} $arguments {
         switch -- $option {
             --jobs {
@@ -477,10 +548,14 @@ proc cases::main {arguments} {
                 set jobs $value
             }
             --only {set only $value}
-            --block {set block $value}
+            --block {
+                stage::files $value
+                set block $value
+            }
             default {error "unknown option '$option'"}
         }
     }
+    set misses [dict get $known_misses $block]
     cd $root
     set program [prepare]
 
@@ -515,7 +590,7 @@ proc cases::main {arguments} {
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     if {[llength $argv] % 2 != 0} {
-        puts stderr "usage: tclsh block/bench/run_cases.tcl \[--jobs N\] \[--only PATTERN\] \[--block FOLDER\]"
+        puts stderr "usage: tclsh block/bench/run_cases.tcl \[--jobs N\] \[--only PATTERN\] \[--block netlist|routed\]"
         exit 2
     }
     if {[catch {cases::main $argv} status]} {

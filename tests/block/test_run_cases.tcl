@@ -1,0 +1,125 @@
+# Block selection and probe check of the gate-level cases, tests
+#
+# Usage: tclsh tests/block/test_run_cases.tcl, from the repository's root
+
+source [file join [file dirname [info script]] .. harness.tcl]
+source [file join [file dirname [info script]] .. .. block bench run_cases.tcl]
+test::setup block
+
+# Repository root in the scratch folder with the given files
+proc stub_root {name files} {
+    file delete -force [test::scratch $name]
+    file mkdir [test::scratch $name]
+    dict for {path text} $files {
+        test::write [test::scratch $name $path] $text
+    }
+    return [test::scratch $name]
+}
+
+# Result of run_cases.tcl's main in a root, from the default block
+proc run_main {root arguments} {
+    set cases::root $root
+    set cases::block netlist
+    set here [pwd]
+    try {
+        return [cases::main $arguments]
+    } finally {
+        cd $here
+    }
+}
+
+# Netlist of one ring's prescaler and the counter clock
+#
+# The prescaler is a ripple chain of two registers; with buffered, a
+# buffer takes the counter clock register's load off counter_clock.
+proc netlist {{buffered 0}} {
+    set clock [expr {$buffered ? "net1" : "counter_clock"}]
+    set text "module puf_tracker (enable);\n input enable;\n"
+    append text " sg13g2_dfrbp_1 prescale_a_0 (.CLK(ring_a_tap), .D(n0), .Q(q0), .Q_N(n0), .RESET_B(run_n));\n"
+    append text " sg13g2_dfrbp_1 prescale_a_1 (.CLK(n0), .D(n1), .Q(prescaled_a), .Q_N(n1), .RESET_B(run_n));\n"
+    append text " sg13g2_buf_4 chain_4 (.A(delay_4), .X(counter_clock));\n"
+    if {$buffered} {
+        append text " sg13g2_buf_1 fanout1 (.A(counter_clock), .X(net1));\n"
+    }
+    append text " sg13g2_dfrbpq_1 _57_ (.CLK($clock), .D(d), .Q(q), .RESET_B(run_n));\n"
+    append text "endmodule\n"
+    return $text
+}
+
+# Block selection
+test::case "the routed block without its netlist fails, though the synthesised files are there" {
+    set root [stub_root cases_netlist [dict create build/block/puf_tracker.v [netlist] \
+        build/block/puf_tracker_typ.sdf "" build/block/puf_tracker_slow.sdf ""]]
+    test::fails "build/block/6_final.v does not exist" {run_main $root {--block routed}}
+    test::equal [file exists $root/build/block/routed] 0
+    test::equal [file exists $root/build/block/sim] 0
+}
+
+test::case "the routed block without one of its SDF files fails" {
+    set root [stub_root cases_sdf [dict create build/block/puf_tracker.v [netlist] \
+        build/block/puf_tracker_typ.sdf "" build/block/puf_tracker_slow.sdf "" \
+        build/block/6_final.v [netlist] build/block/routed/puf_tracker_typ.sdf ""]]
+    test::fails "build/block/routed/puf_tracker_slow.sdf does not exist" {run_main $root {--block routed}}
+    test::equal [file exists $root/build/block/routed/sim] 0
+}
+
+test::case "the routed block without the synthesised netlist to check its probes against fails" {
+    set root [stub_root cases_reference [dict create build/block/6_final.v [netlist] \
+        build/block/routed/puf_tracker_typ.sdf "" build/block/routed/puf_tracker_slow.sdf ""]]
+    test::fails "build/block/puf_tracker.v does not exist" {run_main $root {--block routed}}
+}
+
+test::case "the routed block with a buffered probe fails before any run" {
+    set root [stub_root cases_buffered [dict create build/block/puf_tracker.v [netlist] \
+        build/block/6_final.v [netlist 1] build/block/routed/puf_tracker_typ.sdf "" \
+        build/block/routed/puf_tracker_slow.sdf ""]]
+    test::fails "net counter_clock, which the bench probes, is on chain_4/X, fanout1/A" {run_main $root {--block routed}}
+    test::equal [file exists $root/build/block/routed/sim] 0
+}
+
+test::case "an unknown block fails" {
+    test::fails "unknown block 'placed'" {run_main [stub_root cases_unknown {}] {--block placed}}
+}
+
+test::case "without --block the cases run on the synthesised netlist" {
+    set root [stub_root cases_default [dict create build/block/6_final.v [netlist] \
+        build/block/routed/puf_tracker_typ.sdf "" build/block/routed/puf_tracker_slow.sdf ""]]
+    test::fails "build/block/puf_tracker.v does not exist" {run_main $root {}}
+}
+
+test::case "the routed block has its own known misses" {
+    set root [stub_root cases_misses {}]
+    catch {run_main $root {--block routed}}
+    test::equal $cases::misses {}
+    catch {run_main $root {}}
+    test::equal [lsort [dict keys $cases::misses]] {slow/skew_0.0 typ/skew_0.0}
+}
+
+# Probes
+test::case "the bench's probes are the nets it reads or forces in the block" {
+    test::equal [cases::probes [test::text [file join $test::root block bench puf_tracker_bench.v]]] \
+        {counter_clock grant_a grant_b prescaled_a prescaled_b request_a request_b ring_a_tap ring_b_tap}
+}
+
+test::case "probes on the same cell pins pass" {
+    cases::same_pins [netlist] [netlist] {counter_clock prescaled_a ring_a_tap}
+}
+
+test::case "a probe that the flow buffered fails" {
+    test::fails "is on chain_4/X, fanout1/A, not on _57_/CLK, chain_4/X" {
+        cases::same_pins [netlist] [netlist 1] {counter_clock ring_a_tap}
+    }
+}
+
+test::case "a probe that the flow renamed fails" {
+    test::fails "net prescaled_a, which the bench probes, is on no cell pin" {
+        cases::same_pins [netlist] [string map {prescaled_a net9} [netlist]] {prescaled_a}
+    }
+}
+
+# Prescaler ratio
+test::case "the prescaler's ratio follows its ripple chain" {
+    test::equal [cases::divide_ratio [netlist] a] 4
+}
+
+test::summary

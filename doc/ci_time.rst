@@ -48,6 +48,13 @@ The measurement gates nothing.
      - 18 min 38 s
      - 33 min 47 s
      - SIGNOFF OPEN, through pending rows only
+   * - c491ae6
+     - puf_tracker placed and routed with its ring templates, the
+       template check, routed timing and the 60 gate-level cases on the
+       routed netlist
+     - 21 min 50 s
+     - 38 min 6 s
+     - SIGNOFF OPEN, through pending rows only
 
 In the run of b07d36f the characteriser took about 48 s of the wall time. Each
 corner ran its two arcs as two ngspice processes at once, and the
@@ -76,3 +83,7 @@ of CPU time. In the run of 8c4fd5a the spec check took 501 s of the
 wall time, against 332 s in the run of b3b49a3 with the same benches.
 Other work ran on the machine's other cores during both runs, so that
 difference does not measure the change.
+
+In the run of c491ae6 the flow of ``make block`` took 76 s of wall time
+on two cores, and signoff's routed check, DRC and LVS of the routed
+block, 103 s.

@@ -261,7 +261,7 @@ Findings of the review of the changed tracker plan
        first prescaler stage sits outside the blockage.
      - routed check of puf_tracker
      - covered now. The routed check passed DRC and LVS of the block in
-       the CI run of commit XXXXXXX
+       the CI run of commit c491ae6
    * - T2
      - high
      - One femtofarad on one node slows a 15-stage ring by about 1.3%,
@@ -300,7 +300,7 @@ Findings of the review of the changed tracker plan
        the rebuilt check holds equal to the one built later in the run.
      - CI on a clean clone
      - covered now for the cells built so far, in the CI run of commit
-       XXXXXXX. sr_dffr_1 is not built yet
+       c491ae6. sr_dffr_1 is not built yet
    * - T5
      - medium
      - The block's rings deliver at most two events per prescaled
@@ -499,8 +499,9 @@ netlist.
        which leaves 1.580 ns at typ and 2.718 ns at slow.
      - block/sta.tcl prints the loop, the budget and the slack at each
        corner; doc/tracker.rst
-     - covered before layout; the routed loop waits for the routed
-       block
+     - covered. On the routed block of commit c491ae6 the loop is
+       2.750 ns at typ and 4.386 ns at slow, inside the budget
+       (doc/tracker.rst)
    * - B2
      - high
      - OpenSTA breaks each combinational loop of the block at an arc of
@@ -618,3 +619,20 @@ and the ring templates of block/template.tcl.
        block simulation's.
      - extracted block simulation
      - waits for it, in the pending row library:block:puf_tracker
+   * - P7
+     - medium
+     - block/sta.tcl's test for a loop left after its cuts read the
+       return value of sta::with_output_to_variable instead of the
+       report that it captures, so it could never fail.
+     - It reads the captured report. Both blocks pass it.
+     - block/sta.tcl
+     - fixed; no case yet makes the test fail
+   * - P8
+     - medium
+     - repair_design put two sg13g2_buf_1 after direction_buffer on the
+       routed block, and the direction's setup margin at typ fell from
+       0.189 ns to 0.040 ns.
+     - block/connect.tcl makes the net direction dont_touch. The routed
+       margin is 0.188 ns at typ and 0.309 ns at slow.
+     - block/sta.tcl on the routed block
+     - covered now

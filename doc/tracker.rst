@@ -93,9 +93,9 @@ Event path
      - cells
      - function
    * - rings
-     - 15 sr_ring_stage_1 and one sg13g2_tiehi each
-     - stage 0 has EN on enable and the others EN tied high, so one edge
-       circulates
+     - 15 sr_ring_stage_1, one sg13g2_tiehi and one sg13g2_buf_1 each
+     - stage 0 has EN on enable through the buffer and the others EN
+       tied high, so one edge circulates
    * - prescalers
      - 4 registers each
      - ripple divide by 16, the first stage clocked by the ring's tap
@@ -137,6 +137,181 @@ therefore gives one step.
 The direction, grant_a through sg13g2_buf_4, enters the counter last, as
 the select of one multiplexer in front of each register. The delay chain
 brings counter_clock after it with a margin at both corners.
+
+Routed block
+------------
+
+``make block`` places and routes the block with OpenROAD-flow-scripts on
+the ihp-sg13g2 platform, from the netlist of block/synth.tcl, with the
+library's committed LEF and Liberty and the GDS that ``make cells``
+builds. It leaves build/block/6_final.odb and 6_final.gds, which
+``[routed]`` in signoff/sown_ring.toml names, and then runs the template
+check below. block/config.mk holds the flow's settings.
+
+.. list-table:: Flow settings
+   :header-rows: 1
+
+   * - setting
+     - value
+     - reason
+   * - die and core
+     - die 161.28 x 158.76 um, core from 20.16, 22.68 to 141.12,
+       136.08 um
+     - 30 rows of 3.78 um hold both rings 20 rows apart, and the core
+       edges lie on the site and row grid, 20 um inside the die for the
+       platform's power ring
+   * - routing tracks
+     - vertical layers every 0.48 um through site centres, horizontal
+       layers every 0.42 um, nine to a row
+     - the tech LEF's pitches, on the cells' grid (block/make_tracks.tcl)
+   * - supplies and dont_touch
+     - block/connect.tcl, before the floorplan
+     - global_connect first, since the flow skips a dont_touch
+       instance's supply pins; then the dont_touch list of
+       block/synth.tcl, and the nets run_n and direction
+   * - tie cells
+     - tie fanout repair off
+     - keeps each ring's own tie cell
+   * - fill
+     - sg13g2_fill_1 and sg13g2_fill_2 only
+     - decap cells break the kit's rule M1.b
+   * - ring templates
+     - block/template_place.tcl after the power grid,
+       block/template_wire.tcl after fill
+     - below
+
+Ring templates
+~~~~~~~~~~~~~~
+
+Each ring is a template that block/template.tcl places and wires. It
+takes one row of orientation R0 and 18 slots of 1.92 um, one tile each.
+
+.. list-table:: Template, x from its origin
+   :header-rows: 1
+
+   * - slot
+     - x (um)
+     - content
+   * - 0
+     - 0
+     - two sg13g2_fill_2 under the guard's left bar
+   * - 1 to 15
+     - 1.92 to 28.80
+     - stage_0 to stage_14
+   * - 16
+     - 30.72
+     - the ring's sg13g2_tiehi
+   * - 17
+     - 32.64
+     - two sg13g2_fill_2 under the guard's right bar
+   * - left of the halo
+     - -4.80
+     - enable_buffer, sg13g2_buf_1
+   * - right of the halo
+     - 37.44
+     - the first prescaler stage
+
+.. list-table:: Template wires, y from the row's bottom
+   :header-rows: 1
+
+   * - net
+     - wire
+   * - node_0 to node_13
+     - Metal3 from Y of one stage to A of the next, on two tracks at
+       1.54 and 2.02 um that alternate from node to node
+   * - tap
+     - Metal4 at 2.98 um from Y of stage_14 to A of stage_0 and on to
+       CLK of the prescaler stage
+   * - enable_high
+     - a Metal2 bus at 0.65 um under the stages, from the tie to a drop
+       on each EN of stage_1 to stage_14
+   * - enable_stage
+     - the stub, Metal3 at 0.65 um from the buffer's output to EN of
+       stage_0, under the guard's left bar
+   * - VSS guard
+     - Metal2 bars in slots 0 and 17 from the VSS rail, and a top bar at
+       3.20 to 3.40 um, under the VDD rail
+
+A routing blockage on every routing layer covers the template and a
+halo of 2.40 um in x and 2.00 um in y, and each template wire outside
+it with 0.3 um to spare. Placement is blocked in the halo. ``enable``
+enters each ring at the buffer's input, which the router reaches
+outside the halo (design review P1).
+
+The flow's placer counts any special wire over a cell as a blocked
+site, so the wires cannot exist while it places. After the power grid,
+block/template_place.tcl fixes the cells, marks the ring's nets special
+so that the routers leave them, and sets the blockages. After fill,
+block/template_wire.tcl draws the wires (design review P2).
+
+Ring A's origin is 42 sites and 6 rows into the core, at 40.32, 45.36
+um. Ring B is ring A moved up by 20 rows, 75.6 um, an even number of
+rows, so both rows have orientation R0 and the same rails. 75.6 um is
+also the pitch of the TopMetal2 straps. The VDD strap on TopMetal1 at x
+70.46 to 72.66 um crosses both templates over slots 15 and 16 and
+drops a via stack onto each rail, alike in both rings.
+
+``make doc`` draws two pictures of the routed block. In
+build/doc/routed_block.png you see the whole block, with each template's
+box and its halo outlined. build/doc/ring_a_template.png shows ring A's
+template with its halo, entry buffer and first prescaler stage, on
+Metal1 to Metal4 and their vias. doc/template_boxes.tcl reads the boxes
+from the database, and doc/block_pictures.py draws them over the GDS in
+KLayout.
+
+Template check
+~~~~~~~~~~~~~~
+
+block/template_dump.tcl writes every instance and every shape of the
+routed database to a text file, and block/template_check.tcl compares
+the two rings in it. It fails when:
+
+- ring B is not ring A moved by an even number of rows, or horizontally
+  by a multiple of 75.6 um
+- a cell of one ring has no twin in the other, or its twin differs in
+  master, orientation or moved origin
+- a shape of a ring net has no moved twin in the other ring
+- a shape of any other net, supply nets aside, lies within 2.0 um of a
+  template box
+- the supply shapes within the two halos differ
+
+It prints one line for each finding and exits 1 on a finding and 2
+when it cannot run. tests/template holds a case for each of these, and
+two on copies of the routed block, one with a wire of ring B moved by
+one Metal3 track and one with a wire of ``enable`` inside ring A's halo.
+Both fail. A fault present alike in both rings passes this check, as
+it compares the rings only with each other.
+
+.. list-table:: Routed block of ``make block`` at commit c491ae6
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - instances, with fill
+     - 3054
+   * - instances without fill
+     - 149
+   * - standard cell area
+     - 2641.77 um2
+   * - core utilisation
+     - 19.26%
+   * - routed signal wire, Metal2, Metal3, Metal4
+     - 3111 um, 1573 um, 1513 um, 25 um
+   * - vias of the routed signal wire
+     - 678
+   * - detailed router's violations
+     - 0
+   * - flow wall time, four cores
+     - 55 s (76 s on two cores in CI)
+   * - template check
+     - pass, 22 cell pairs and 17 net pairs compared
+   * - signoff's routed check
+     - pass, DRC clean and 1662 devices matched in LVS, in a run of
+       ``signoff run --only routed -v`` on this block
+
+The wire length and vias are those that the detailed router drew. They
+leave out the supply grid and the templates' wires. ``make doc`` writes
+these figures into build/doc/routed_figures.txt.
 
 Timing
 ------
@@ -196,17 +371,63 @@ at slow, less than the loop, and a shorter chain cannot close the gap
 because the chain runs twice in the loop and the setup margin needs
 it. The prescalers therefore divide by 16, which leaves 1.580 ns at typ
 and 2.718 ns at slow. block/sta.tcl fails when the loop exceeds the
-budget. These figures come before layout. The routed
-block's loop time replaces them when the block is routed.
+budget.
+
+block/sta.tcl times the routed block too, with ``STA_BLOCK=routed``. It
+reads build/block/6_final.v and the parasitics that OpenRCX wrote for
+it, build/block/6_final.spef, and writes its SDF and reports into
+build/block/routed. The SPEF holds one RC corner, which both corners
+read. It has no parasitics for the 34 ring nets, which are special nets
+drawn by the templates, so those nets carry their pin loads only
+(design review P6).
+
+.. list-table:: Figures of block/sta.tcl before layout and on the routed block of ``make block`` at commit c491ae6
+   :header-rows: 1
+
+   * - figure (ns)
+     - typ before layout
+     - typ routed
+     - slow before layout
+     - slow routed
+   * - setup margin of the direction at counter_clock
+     - 0.189
+     - 0.188
+     - 0.310
+     - 0.309
+   * - hold margin of the direction
+     - 0.666
+     - 0.716
+     - 1.055
+     - 1.139
+   * - handshake loop
+     - 2.631
+     - 2.750
+     - 4.179
+     - 4.386
+   * - loop budget
+     - 4.211
+     - 4.211
+     - 6.897
+     - 6.897
+   * - loop slack
+     - 1.580
+     - 1.460
+     - 2.718
+     - 2.511
 
 Gate-level test
 ---------------
 
 ``make block-netlist`` synthesises the block with Yosys onto the kit's
 and the library's typical Liberty (block/synth.tcl) and runs
-block/sta.tcl at both corners, which writes the SDF. ``make block-sim`` then runs every
-case below at typ and slow in Icarus, on the netlist with the SDF of
-the corner, and block/bench/check_steps.tcl reads each run's log. The
+block/sta.tcl at both corners, which writes the SDF. ``make block-sim``
+then runs every case below at typ and slow in Icarus, first on the
+synthesised netlist and then on the routed one, each with the SDF of the
+corner, and block/bench/check_steps.tcl reads each run's log. Before the
+routed runs, block/bench/run_cases.tcl fails if any net that the bench
+reads or forces is not on the same cell pins as in the synthesised
+netlist. The flow added 14 sg13g2_buf_1 at the ports and one on a
+counter net, and moved no probed net. The
 bench drives each ring's tap as a clock of fixed period, from the
 Liberty delays of sr_ring_stage_1 at the ring's own load (1.048 ns at
 typ and 1.717 ns at slow), and the rings' cells follow it.
@@ -246,28 +467,44 @@ unequal rates, a counter clock without a step, a grant that falls while
 its request is still high, an unknown value, and a missing, cut or
 garbled log. tests/block holds a log for each of these faults.
 
-.. list-table:: Results of ``make block-sim`` at commit 8c4fd5a
+.. list-table:: Results of ``make block-sim`` at commit 8c4fd5a (synthesised) and c491ae6 (routed)
    :header-rows: 1
 
    * - cases
-     - typ
-     - slow
+     - synthesised, typ
+     - synthesised, slow
+     - routed, typ
+     - routed, slow
    * - a_faster, b_faster, reset_in_flight, enable_in_flight
      - pass, 12864 steps each
      - pass, 12866 steps each
+     - pass
+     - pass
    * - equal, skew_0.1 to skew_2.0, near and clock_high cases
      - pass, 48 steps each
      - pass, 48 steps each
+     - pass
+     - pass
    * - skew_0.0
      - miss
      - miss
+     - pass
+     - pass
 
-In skew_0.0 both requests reach sr_arbiter_1 in the same time step. Its
-model then gives X on both grants, as its statetable says for a latch at
-its balance (design review A3), and the run fails on an unknown value.
-run_cases.tcl lists it as a known miss, which does not fail
-``make block-sim``. The near cases, 2 ps apart, pass. The arbiter bench
-covers requests 1 ps past the balance at transistor level.
+In skew_0.0 on the synthesised netlist, both requests reach
+sr_arbiter_1 in the same time step. Its model then gives X on both
+grants, as its statetable says for a latch at its balance (design
+review A3), and the run fails on an unknown value. run_cases.tcl lists
+it as a known miss, which does not fail ``make block-sim``. The near
+cases, 2 ps apart, pass. The arbiter bench covers requests 1 ps past the
+balance at transistor level.
+
+On the routed block the two prescalers and request registers drive
+wires of unlike length, so with equal taps ring B's request reaches the
+arbiter first, less than 1 ps ahead at typ and 10 ps at slow, and
+skew_0.0 passes. The routed runs therefore meet no exact tie. Such a
+constant offset after the prescalers shifts the phase of one ring's
+events and not their rate, which is what the counter compares.
 
 Icarus reads the SDF of OpenSTA wrongly in two ways, so
 block/bench/icarus_sdf.tcl gives it rewritten copies. Icarus reads each

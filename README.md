@@ -16,9 +16,11 @@ On a fresh machine with the tools below, from the repository's root:
     make test
 
 `make` builds everything from source into build/. `make test` builds,
-runs the tracker block's gate-level cases (`make block-sim`) and the
-project's own tests, and then runs the sign-off command on the whole
-library, `signoff run signoff/sown_ring.toml`. CI runs
+places and routes the tracker block and checks its ring templates
+(`make block`), runs the block's gate-level cases on the synthesised and
+the routed netlist (`make block-sim`) and the project's own tests, and
+then runs the sign-off command on the whole library,
+`signoff run signoff/sown_ring.toml`. CI runs
 `.ci/run`, which installs the packages that the build uses and then
 calls `make test`.
 
@@ -32,7 +34,7 @@ calls `make test`.
 | Tcl 8.6 | the characteriser and the Verilog generator |
 | signoff | the project's sign-off: DRC, abutment, LVS, extraction, LEF, Liberty, arcs, specification rows and planted faults |
 | OpenSTA, Yosys, Icarus Verilog | read the Liberty and Verilog views; synthesis, timing, SDF and the gate-level test of the tracker block |
-| OpenROAD | the pin access test, with the ihp-sg13g2 platform of OpenROAD-flow-scripts under `$FLOW_HOME` |
+| OpenROAD, OpenROAD-flow-scripts | the tracker block's placement and routing, its template check and the pin access test, with the ihp-sg13g2 platform under `$FLOW_HOME` |
 
 The process kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
 
@@ -50,15 +52,16 @@ signoff/sown_ring.limits.toml are locked and are never edited here.
 | layout/ | image.tcl (the image), cells/CELL.tcl (personalisations), build.tcl, finish_gds.py, and the checks check_image.py, check_pin_access.tcl, check_lef_pins.tcl |
 | cells/ | CELL.spice schematics, CELL.v models |
 | char/ | the characteriser and its deck templates |
-| block/ | the tracker block: rtl/puf_tracker.v, synth.tcl (Yosys), sta.tcl (OpenSTA and SDF), and bench/ with its gate-level test |
+| block/ | the tracker block: rtl/puf_tracker.v, synth.tcl (Yosys), sta.tcl (OpenSTA and SDF), the flow's config.mk with its Tcl (connect.tcl, make_tracks.tcl, the ring templates template*.tcl), the template check template_dump.tcl and template_check.tcl, and bench/ with its gate-level test |
 | benches/ | specification benches that signoff runs (ring, stage, pair, arbiter), the ring's Liberty check and the arbiter's second deck |
 | lef/, lib/ | committed LEF and Liberty views, held equal to the rebuilt ones |
 | signoff/ | sown_ring.toml, the locked limits, the pending list |
 | tests/ | the project's own tests, their cases and the planted faults |
-| doc/ | image.rst, cells.rst (the datasheet), tracker.rst, design_review.rst, ci_time.rst, and the datasheet's figure tools histogram.tcl and arbiter_sweep.tcl |
+| doc/ | image.rst, cells.rst (the datasheet), tracker.rst, design_review.rst, ci_time.rst, and the figure tools histogram.tcl, arbiter_sweep.tcl, template_boxes.tcl, block_pictures.py and routed_figures.tcl |
 
 After a change to a layout or to the characteriser, `make views` copies
 the rebuilt LEF, Liberty and Verilog over the committed ones.
 
-After a signoff run, `make doc` draws the datasheet's mismatch histogram
-and the arbiter's decision against request skew into build/doc.
+After a signoff run, `make doc` draws the datasheet's mismatch histogram,
+the arbiter's decision against request skew and the pictures and
+figures of the routed tracker block into build/doc.

@@ -625,8 +625,11 @@ and the ring templates of block/template.tcl.
        return value of sta::with_output_to_variable instead of the
        report that it captures, so it could never fail.
      - It reads the captured report. Both blocks pass it.
-     - block/sta.tcl
-     - fixed; no case yet makes the test fail
+       block/loop_cuts.tcl now holds the cuts, so that a test can run
+       them on a small netlist.
+     - tests/block/test_loop_cuts.tcl, a loop left uncut and every loop
+       cut
+     - covered now
    * - P8
      - medium
      - repair_design put two sg13g2_buf_1 after direction_buffer on the

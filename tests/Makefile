@@ -72,7 +72,7 @@ doc:
 	cd $(ROOT) && PYTHON_EXE=$(PYTHON) tclsh tests/doc/test_block_pictures.tcl
 
 # Tracker block: step checker of the gate-level log, netlist and SDF for Icarus,
-# block stages with the block selection of sta.tcl and run_cases.tcl
+# block stages with the block selection of sta.tcl, loop cuts and run_cases.tcl
 block:
 	@echo "tests: step checker of the tracker block"
 	cd $(ROOT) && tclsh tests/block/test_check_steps.tcl
@@ -80,6 +80,8 @@ block:
 	cd $(ROOT) && tclsh tests/block/test_icarus_sdf.tcl
 	@echo "tests: block stages and the block selection of sta.tcl"
 	cd $(ROOT) && tclsh tests/block/test_stages.tcl
+	@echo "tests: loop cuts of the block's timing"
+	cd $(ROOT) && tclsh tests/block/test_loop_cuts.tcl
 	@echo "tests: block selection and probe check of the gate-level cases"
 	cd $(ROOT) && tclsh tests/block/test_run_cases.tcl
 

@@ -639,3 +639,12 @@ and the ring templates of block/template.tcl.
        margin is 0.188 ns at typ and 0.309 ns at slow.
      - block/sta.tcl on the routed block
      - covered now
+   * - P9
+     - low
+     - The TopMetal2 straps alternate VDD and VSS every 37.8 um. A VDD
+       strap runs 23.8 um above ring A, and none above ring B, which
+       lies near the top of the core.
+     - None. The strap is far outside the halo, and the template check
+       compares the supply shapes within the halos only.
+     - extracted block simulation, offset at most 0.1%
+     - waits for it, in the pending row library:block:puf_tracker

@@ -246,10 +246,13 @@ block/template_wire.tcl draws the wires (design review P2).
 
 Ring A's origin is 42 sites and 6 rows into the core, at 40.32, 45.36
 um. Ring B is ring A moved up by 20 rows, 75.6 um, an even number of
-rows, so both rows have orientation R0 and the same rails. 75.6 um is
-also the pitch of the TopMetal2 straps. The VDD strap on TopMetal1 at x
-70.46 to 72.66 um crosses both templates over slots 15 and 16 and
-drops a via stack onto each rail, alike in both rings.
+rows, so both rows have orientation R0 and the same rails. The VDD
+strap on TopMetal1 at x 70.46 to 72.66 um crosses both templates over
+slots 15 and 16 and drops a via stack onto each template's VDD rail,
+alike in both rings. The TopMetal2 straps of each net are 75.6 um
+apart, so the VSS strap whose edge lies 8.0 um below each template
+comes alike. The VDD strap 23.8 um above ring A has no twin above ring
+B, which lies near the top of the core.
 
 ``make doc`` draws two pictures of the routed block. In
 build/doc/routed_block.png you see the whole block, with each template's

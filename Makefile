@@ -115,7 +115,7 @@ build/block/routed/puf_tracker_%.sdf: build/block/6_final.odb block/sta.tcl bloc
 # Gate-level cases of the tracker block at both corners, synthesised then routed
 BLOCK_JOBS ?= 2
 
-block-sim: build/block/puf_tracker.v $(BLOCK_SDF) build/block/6_final.odb $(BLOCK_ROUTED_SDF)
+block-sim: build/block/puf_tracker.v $(BLOCK_SDF) $(BLOCK_ROUTED_SDF)
 	PDK_ROOT=$(PDK_ROOT) tclsh block/bench/run_cases.tcl --jobs $(BLOCK_JOBS)
 	PDK_ROOT=$(PDK_ROOT) tclsh block/bench/run_cases.tcl --jobs $(BLOCK_JOBS) --block routed
 

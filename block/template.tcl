@@ -252,7 +252,6 @@ proc template::place_cells {ring origin_x origin_y} {
 # Wiring of one template
 proc template::draw {ring origin_x origin_y} {
     variable slot
-    variable width
     variable tracks
     variable tap_y
     variable bus_y
@@ -266,7 +265,6 @@ proc template::draw {ring origin_x origin_y} {
     variable clock_at
     variable guard_x
     variable guard_top
-    variable row
     variable mode
     set prescaler prescale_[string index $ring end]_0
 
@@ -302,23 +300,11 @@ proc template::draw {ring origin_x origin_y} {
     landing ${ring}_stage_0 A $first $high
     landing $prescaler CLK $clock_x $clock_y
 
-    cut $wire Via2_YY $last $low
-    box $wire Metal3 [expr {$last - 0.145}] [expr {$low - 0.10}] [expr {$last + 0.575}] [expr {$low + 0.10}]
-    cut $wire Via3_YY $last $low
-    vertical $wire Metal4 $last $low $run
-
+    riser $wire $last $low $run
     a_stack $wire $first $high
-    cut $wire Via2_YY $first $high
-    box $wire Metal3 [expr {$first - 0.145}] [expr {$high - 0.10}] [expr {$first + 0.575}] [expr {$high + 0.10}]
-    cut $wire Via3_YY $first $high
-    vertical $wire Metal4 $first $high $run
-
+    riser $wire $first $high $run
     a_stack $wire $clock_x $clock_y
-    cut $wire Via2_YY $clock_x $clock_y
-    box $wire Metal3 [expr {$clock_x - 0.145}] [expr {$clock_y - 0.10}] [expr {$clock_x + 0.575}] [expr {$clock_y + 0.10}]
-    cut $wire Via3_YY $clock_x $clock_y
-    vertical $wire Metal4 $clock_x $clock_y $run
-
+    riser $wire $clock_x $clock_y $run
     box $wire Metal4 [expr {$first - 0.10}] [expr {$run - 0.10}] [expr {$clock_x + 0.10}] [expr {$run + 0.10}]
 
     # Tied enables of stages 1 to 14, a Metal2 bus under the stages
@@ -382,6 +368,15 @@ proc template::drop {wire x bus y} {
 proc template::a_stack {wire x y} {
     cut $wire Via1_YY $x $y
     box $wire Metal2 [expr {$x - 0.10}] [expr {$y + 0.145 - 0.72}] [expr {$x + 0.10}] [expr {$y + 0.145}]
+}
+
+# Via stack from Metal2 to the tap's Metal4 run
+# Stretch the Metal3 pad to 0.72 um, for the minimum area.
+proc template::riser {wire x y run} {
+    cut $wire Via2_YY $x $y
+    box $wire Metal3 [expr {$x - 0.145}] [expr {$y - 0.10}] [expr {$x + 0.575}] [expr {$y + 0.10}]
+    cut $wire Via3_YY $x $y
+    vertical $wire Metal4 $x $y $run
 }
 
 # Blockages of one template

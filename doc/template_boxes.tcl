@@ -37,15 +37,6 @@ proc boxes::setting {name} {
     string trim $::env($name)
 }
 
-# Instance by name, or fail
-proc boxes::instance {name} {
-    set found [[ord::get_db_block] findInst $name]
-    if {$found eq "NULL" || $found eq ""} {
-        error "no instance $name in the database"
-    }
-    return $found
-}
-
 # Box in um, from a box in database units
 proc boxes::microns {box} {
     set units [[ord::get_db_block] getDbUnitsPerMicron]
@@ -134,8 +125,8 @@ proc boxes::main {} {
         lassign $box x1 y1 x2 y2
         set halo [list [expr {$x1 - $template::halo_x}] [expr {$y1 - $template::halo_y}] \
             [expr {$x2 + $template::halo_x}] [expr {$y2 + $template::halo_y}]]
-        set buffer [microns [[instance ${ring}_enable_buffer] getBBox]]
-        set prescaler [microns [[instance prescale_${letter}_0] getBBox]]
+        set buffer [microns [[template::instance ${ring}_enable_buffer] getBBox]]
+        set prescaler [microns [[template::instance prescale_${letter}_0] getBBox]]
         foreach {part shape} [list template $box halo $halo buffer $buffer prescaler $prescaler] {
             lappend lines "$ring $part [format_box $shape]"
         }

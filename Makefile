@@ -20,7 +20,7 @@ EXTRACTED := $(addprefix build/extracted/,$(addsuffix .spice,$(CELLS)))
 BUILT_LIB := $(addprefix build/lib/sown_ring_,$(addsuffix .lib,$(CORNERS)))
 BUILT_VERILOG := $(addprefix build/verilog/,$(addsuffix .v,$(CELLS)))
 
-.PHONY: all cells lef extract lib verilog block-netlist block block-sim views test signoff doc clean
+.PHONY: all cells lef extract lib verilog block-netlist block block-rings block-sim views test signoff doc clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -64,6 +64,14 @@ build/verilog/%.v: build/lib/sown_ring_typ_1p20V_25C.lib char/liberty_to_verilog
 	@mkdir -p build/verilog
 	tclsh char/liberty_to_verilog.tcl $< $* $@
 
+# Runs side by side in the block's simulations
+BLOCK_JOBS ?= 2
+
+# Ring figures of the routed block, whose ring period the block's timing
+# and gate-level cases take
+RING_WORK := build/block/rings
+RING_FIGURES := $(RING_WORK)/figures.txt
+
 # Tracker block: gate-level netlist, then timing and SDF at each corner
 BLOCK_SDF := build/block/puf_tracker_typ.sdf build/block/puf_tracker_slow.sdf
 
@@ -73,7 +81,8 @@ build/block/puf_tracker.v: block/rtl/puf_tracker.v block/synth.tcl $(wildcard li
 	@mkdir -p build/block
 	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/block/synth.log -c block/synth.tcl
 
-build/block/puf_tracker_%.sdf: build/block/puf_tracker.v block/sta.tcl block/stages.tcl block/loop_cuts.tcl $(wildcard lib/*.lib)
+build/block/puf_tracker_%.sdf: build/block/puf_tracker.v $(RING_FIGURES) block/sta.tcl block/stages.tcl block/loop_cuts.tcl \
+		$(wildcard lib/*.lib)
 	set -o pipefail; PDK_ROOT=$(PDK_ROOT) STA_CORNER=$* sta -no_init -no_splash -exit block/sta.tcl | tee build/block/sta_$*.log
 
 # Routed tracker block with the ring templates, by OpenROAD-flow-scripts
@@ -87,10 +96,12 @@ BLOCK_FLOW_SOURCES := block/config.mk block/puf_tracker.sdc block/make_tracks.tc
 BLOCK_ROUTED := $(addprefix build/block/6_final.,odb gds v spef)
 
 # Check that the two ring templates are alike after the flow
-block: build/block/6_final.odb
-	TEMPLATE_ODB=build/block/6_final.odb TEMPLATE_DUMP=build/block/template_dump.txt \
-		openroad -no_init -no_splash -exit block/template_dump.tcl
+block: build/block/template_dump.txt
 	tclsh block/template_check.tcl build/block/template_dump.txt
+
+build/block/template_dump.txt: build/block/6_final.odb block/template_dump.tcl
+	TEMPLATE_ODB=build/block/6_final.odb TEMPLATE_DUMP=$@ \
+		openroad -no_init -no_splash -exit block/template_dump.tcl
 
 build/block/6_final.odb: build/block/puf_tracker.v $(BLOCK_FLOW_SOURCES) $(GDS) $(wildcard lef/*.lef lib/*.lib)
 	rm -rf $(FLOW_WORK) $(BLOCK_ROUTED)
@@ -105,17 +116,33 @@ build/block/6_final.odb: build/block/puf_tracker.v $(BLOCK_FLOW_SOURCES) $(GDS) 
 
 $(filter-out %.odb,$(BLOCK_ROUTED)): build/block/6_final.odb
 
+# Rings of the routed block: extraction by Magic, one cut-out for each
+# ring, and their frequencies and offset at both corners in ngspice
+block-rings: $(RING_FIGURES)
+
+$(RING_WORK)/puf_tracker_rc.spice: build/block/6_final.gds build/block/template_dump.txt block/ring_extract.tcl
+	@mkdir -p $(RING_WORK)
+	RING_GDS=build/block/6_final.gds RING_DUMP=build/block/template_dump.txt RING_WORK=$(RING_WORK) \
+		$(MAGIC) block/ring_extract.tcl > $(RING_WORK)/extract.log 2>&1 || { tail -20 $(RING_WORK)/extract.log; exit 1; }
+	@grep '^ring extract:' $(RING_WORK)/extract.log
+
+$(RING_WORK)/ring_a.spice: $(RING_WORK)/puf_tracker_rc.spice block/ring_cut.tcl
+	tclsh block/ring_cut.tcl $(RING_WORK)
+
+$(RING_FIGURES): $(RING_WORK)/ring_a.spice block/ring_sim.tcl block/ring_deck.sp \
+		build/extracted/sr_ring_stage_1.spice $(wildcard char/*.tcl)
+	PDK_ROOT=$(PDK_ROOT) tclsh block/ring_sim.tcl --jobs $(BLOCK_JOBS) $(RING_WORK)
+
 # Routed tracker block: timing and SDF at each corner, with its parasitics
 BLOCK_ROUTED_SDF := build/block/routed/puf_tracker_typ.sdf build/block/routed/puf_tracker_slow.sdf
 
-build/block/routed/puf_tracker_%.sdf: build/block/6_final.odb block/sta.tcl block/stages.tcl block/loop_cuts.tcl $(wildcard lib/*.lib)
+build/block/routed/puf_tracker_%.sdf: build/block/6_final.odb $(RING_FIGURES) block/sta.tcl block/stages.tcl block/loop_cuts.tcl \
+		$(wildcard lib/*.lib)
 	@mkdir -p build/block/routed
 	set -o pipefail; PDK_ROOT=$(PDK_ROOT) STA_BLOCK=routed STA_CORNER=$* sta -no_init -no_splash -exit block/sta.tcl | tee build/block/routed/sta_$*.log
 
 # Gate-level cases of the tracker block at both corners, synthesised then routed
-BLOCK_JOBS ?= 2
-
-block-sim: build/block/puf_tracker.v $(BLOCK_SDF) $(BLOCK_ROUTED_SDF)
+block-sim: build/block/puf_tracker.v $(RING_FIGURES) $(BLOCK_SDF) $(BLOCK_ROUTED_SDF)
 	PDK_ROOT=$(PDK_ROOT) tclsh block/bench/run_cases.tcl --jobs $(BLOCK_JOBS)
 	PDK_ROOT=$(PDK_ROOT) tclsh block/bench/run_cases.tcl --jobs $(BLOCK_JOBS) --block routed
 
@@ -125,9 +152,11 @@ views: all
 	cp $(BUILT_LIB) lib/
 	cp $(BUILT_VERILOG) cells/
 
-# Central cells, the routed tracker block, its gate-level cases, own tests, then sign-off
+# Central cells, the routed tracker block, its rings, its gate-level cases,
+# own tests, then sign-off
 test: all
 	$(MAKE) block
+	$(MAKE) block-rings
 	$(MAKE) block-sim
 	$(MAKE) -C tests
 	signoff run $(CONFIG)

@@ -9,8 +9,8 @@ if {[info exists ::env(STA_CORNER)]} {
     set corner $::env(STA_CORNER)
 }
 set corners {
-    typ {kit sg13g2_stdcell_typ_1p20V_25C library sown_ring_typ_1p20V_25C ring_ghz 0.95}
-    slow {kit sg13g2_stdcell_slow_1p08V_125C library sown_ring_slow_1p08V_125C ring_ghz 0.58}
+    typ {kit sg13g2_stdcell_typ_1p20V_25C library sown_ring_typ_1p20V_25C}
+    slow {kit sg13g2_stdcell_slow_1p08V_125C library sown_ring_slow_1p08V_125C}
 }
 if {![dict exists $corners $corner]} {
     puts "sta: unknown corner $corner, typ or slow"
@@ -31,6 +31,13 @@ set netlist [dict get $files netlist]
 set spef [dict get $files spef]
 if {[catch {stage::present [list $netlist $spef]} message]} {
     puts "sta: $block block: $message"
+    exit 2
+}
+
+# Ring period of the extracted block, from the ring figures
+set figures [stage::ring_figures]
+if {[catch {stage::ring_period $figures $corner} extracted_period]} {
+    puts "sta: $extracted_period"
     exit 2
 }
 set folder [dict get $files folder]
@@ -68,6 +75,7 @@ proc keep_report {title command} {
 }
 
 say "block $block ($netlist), corner $corner: $kit, $library"
+say [format "ring period %.3f ns, the extracted block's, from %s" $extracted_period $figures]
 read_liberty $kit
 read_liberty $library
 file mkdir $folder
@@ -261,19 +269,23 @@ foreach ring {a b} {
 set loop [tcl::mathfunc::max {*}$loops]
 
 # Budget: a quarter of the prescaled period, the ratio from the netlist
-# The ring frequencies are set a little above the ring bench's 0.933 and
-# 0.580 GHz, which shortens the budget.
+# The ring frequency is the extracted block's, 1 / period_ns.
 set ratio [expr {1 << [llength [get_cells prescale_a_*]]}]
-set prescaled_period [expr {$ratio / [dict get $corners $corner ring_ghz]}]
+set ring_ghz [expr {1.0 / $extracted_period}]
+set prescaled_period [expr {$ratio / $ring_ghz}]
 set budget [expr {$prescaled_period / 4.0}]
 
-# Ring period from the stages' arcs, beside the assumed ring frequency
+# Ring period from the stages' Liberty arcs, for comparison
 set ring_period 0.0
 foreach stage [get_cells ring_a_stage_*] {
     foreach edge [get_timing_edges -from [get_pins [get_full_name $stage]/A] -to [get_pins [get_full_name $stage]/Y]] {
         set ring_period [expr {$ring_period + [get_property $edge delay_max_rise] + [get_property $edge delay_max_fall]}]
     }
 }
+say [format "ring period %.3f ns extracted, %.3f GHz for the loop budget; %.3f ns from the stages' Liberty arcs, for comparison" \
+    $extracted_period $ring_ghz $ring_period]
+note [format "\n== ring period\n%.3f ns extracted, from %s, %.3f GHz for the loop budget\n%.3f ns from the stages' Liberty arcs, for comparison" \
+    $extracted_period $figures $ring_ghz $ring_period]
 
 # Shortest counter clock period: one event cleared and the other ring's waiting
 note "\n== shortest counter clock period, arc by arc"
@@ -323,6 +335,8 @@ set counter_hold [worst_slack -path_delay min -from [get_pins -of_objects [count
 
 # Figures
 figure chain_cells $chain_cells
+figure extracted_period_ns $extracted_period
+figure ring_ghz $ring_ghz
 figure ring_period_ns $ring_period
 figure prescaler_ratio $ratio
 figure setup_margin_ns $setup

@@ -1,4 +1,4 @@
-# Files of the tracker block at each stage
+# Files of the tracker block at each stage, and its ring figures
 
 namespace eval stage {
     # Netlist, parasitics and output folder of each stage
@@ -31,4 +31,52 @@ proc stage::present {paths} {
             error "$path does not exist"
         }
     }
+}
+
+# Ring figures of the routed block
+# block/ring_sim.tcl writes them; RING_FIGURES stands in for its file.
+proc stage::ring_figures {} {
+    if {[info exists ::env(RING_FIGURES)]} {
+        return $::env(RING_FIGURES)
+    }
+    return build/block/rings/figures.txt
+}
+
+# Ring period of a corner from the ring figures, in ns
+# Lines are CORNER KEY VALUE, in any order, with # comments; period_ns is
+# the shorter period of the two rings. Any line out of that form, or a
+# key given twice, fails the whole file, whichever corner is asked.
+proc stage::ring_period {path corner} {
+    if {[catch {open $path r} handle]} {
+        error "cannot read the ring figures $path"
+    }
+    set text [read $handle]
+    close $handle
+    set number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
+    set figures [dict create]
+    set row 0
+    foreach line [split $text \n] {
+        incr row
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        lassign $words line_corner key value
+        if {[llength $words] != 3 || ![regexp $number $value]} {
+            error "$path line $row is not CORNER KEY VALUE: $line"
+        }
+        if {[dict exists $figures $line_corner $key]} {
+            error "$path line $row gives $line_corner $key again"
+        }
+        dict set figures $line_corner $key $value
+    }
+    if {![dict exists $figures $corner period_ns]} {
+        error "$path has no period_ns for corner $corner"
+    }
+    set period [dict get $figures $corner period_ns]
+    if {$period <= 0} {
+        error "$path gives corner $corner a period_ns of $period, not above zero"
+    }
+    return $period
 }

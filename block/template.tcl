@@ -29,24 +29,40 @@ namespace eval template {
     # Template box, slot 0 to slot 17
     variable width [expr {18 * 1.92}]
 
-    # Chain tracks on Metal3, alternating from node to node
-    variable tracks {1.54 2.02}
+    # Chain hops on Metal2, from each stage's Metal2 for Y to the next
+    # stage's A, at the height of the A landing
+    variable hop_y 1.505
+
+    # Tap on Metal4: the run over the stages, the jog up past the row's top
+    # and the high run to the prescaler's clock
+    # The run stays 0.48 um below the VDD rail, clear of the via stacks that
+    # a TopMetal1 strap drops onto the rail. The jog and the high run keep
+    # 2.0 um from the prescaler's D and RESET_B pins, which the router
+    # reaches from below.
     variable tap_y 2.98
+    variable tap_jog 35.00
+    variable tap_high 4.35
+    variable pickup_y 1.54
     variable bus_y 0.65
 
-    # Cells, relative x and orientation
-    # Stages sit in slots 1 to 15, the tie in slot 16. Slots 0 and 17 hold
-    # the guard's side bars over fill.
+    # Cells, relative x
+    # Stages sit in slots 1 to 15, mirrored (MY) so that each stage's Y
+    # faces the next stage's A, and the tie in slot 16. Slots 0 and 17 hold
+    # the guard's side bars over fill. The prescaler starts at the halo's
+    # edge, so that its other pins lie outside the box halo.
     variable buffer_x -4.80
-    variable prescaler_x 37.44
+    variable prescaler_x 36.96
 
-    # Pin landings, cell coordinates in the cell's R0 view
-    # Via2 pads on Metal2 are 0.21 um wide. The pickup on the stage's
-    # 0.20 um Metal2 for Y sits 5 nm left of the strip's centre and the
-    # stack on A 5 nm right of the pin's, so that they keep 0.21 um apart.
-    variable a_x 0.710
-    variable y_x 0.290
-    variable en_at {1.215 1.78}
+    # Pin landings, cell coordinates in the placed orientation
+    # For a stage (MY): A at 1.21, 5 nm left of the pin's centre, so that
+    # its Via1 landing keeps 0.215 um of Metal2 space from the stage's own
+    # Metal2 for Y at 1.525 to 1.725; the tap's Via2 pickup on that strip
+    # 5 nm right of its centre, away from A; EN high on its column, so that
+    # its landing keeps 0.305 um from the hop below it; A low, 0.80 um below
+    # the next stage's Metal2 for Y across the top.
+    variable a_x 1.210
+    variable y_x 1.630
+    variable en_at {0.705 2.055}
     variable tie_at {1.445 2.54}
     variable buffer_at {1.45 2.60}
     variable clock_at {6.72 1.68}
@@ -58,8 +74,11 @@ namespace eval template {
     variable mode draw
     variable reserved {}
 
-    # Clearance of a reserved shape outside the halo
+    # Clearance of a reserved shape of the enable nets outside the halo
+    # The nets that the ring drives, its nodes and tap, keep a whole halo
+    # around each piece instead.
     variable clearance 0.30
+    variable piece_halo 2.0
 }
 
 # Progress
@@ -109,10 +128,10 @@ proc template::via {name} {
     return $found
 }
 
-# Cell at a fixed place
-proc template::place {name x y} {
+# Cell at a fixed place, its lower left corner at x y
+proc template::place {name x y {orient R0}} {
     set cell [instance $name]
-    $cell setOrient R0
+    $cell setOrient $orient
     $cell setLocation [dbu $x] [dbu $y]
     $cell setPlacementStatus FIRM
 }
@@ -133,6 +152,15 @@ proc template::wiring {name} {
     odb::dbSWire_create $wired ROUTED
 }
 
+# Net name of a reserved shape
+# The guard is reserved under the name of its supply, not as a net.
+proc template::owner {wire} {
+    if {$wire eq "VSS"} {
+        return VSS
+    }
+    return [$wire getName]
+}
+
 # Rectangle on a layer
 proc template::box {wire layer x1 y1 x2 y2} {
     variable mode
@@ -140,7 +168,7 @@ proc template::box {wire layer x1 y1 x2 y2} {
     set corners [list [dbu [expr {min($x1, $x2)}]] [dbu [expr {min($y1, $y2)}]] \
         [dbu [expr {max($x1, $x2)}]] [dbu [expr {max($y1, $y2)}]]]
     if {$mode eq "reserve"} {
-        lappend reserved [list $layer {*}$corners]
+        lappend reserved [list [owner $wire] $layer {*}$corners]
         return
     }
     odb::dbSBox_create $wire [layer $layer] {*}$corners NONE
@@ -167,7 +195,7 @@ proc template::cut {wire name x y} {
         foreach shape [[via $name] getBoxes] {
             set kind [[$shape getTechLayer] getType]
             if {$kind eq "ROUTING"} {
-                lappend reserved [list [[$shape getTechLayer] getName] \
+                lappend reserved [list [owner $wire] [[$shape getTechLayer] getName] \
                     [expr {[dbu $x] + [$shape xMin]}] [expr {[dbu $y] + [$shape yMin]}] \
                     [expr {[dbu $x] + [$shape xMax]}] [expr {[dbu $y] + [$shape yMax]}]]
             }
@@ -179,24 +207,36 @@ proc template::cut {wire name x y} {
 
 # Via landing inside a pin's Metal1, or fail
 # A landing that misses the pin would leave the ring open, which only LVS
-# of the whole block would show. Cells are placed R0, so a pin shape is
-# moved by the cell's origin alone.
+# of the whole block would show. Cells are placed R0 or MY in rows of
+# orientation R0, so a pin shape is mirrored in x for MY and then moved
+# by the cell's lower left corner.
 proc template::landing {name pin x y} {
     set cell [instance $name]
     set terminal [$cell findITerm $pin]
     if {$terminal eq "NULL" || $terminal eq ""} {
         error "template: no pin $pin on $name"
     }
-    lassign [$cell getOrigin] origin_x origin_y
+    set box [$cell getBBox]
+    set width [expr {[$box xMax] - [$box xMin]}]
+    set orient [$cell getOrient]
+    if {$orient ni {R0 MY}} {
+        error "template: $name is placed $orient, not R0 or MY"
+    }
     set half [dbu 0.095]
-    set center_x [expr {[dbu $x] - $origin_x}]
-    set center_y [expr {[dbu $y] - $origin_y}]
+    set center_x [expr {[dbu $x] - [$box xMin]}]
+    set center_y [expr {[dbu $y] - [$box yMin]}]
     set shapes {}
     foreach port [[$terminal getMTerm] getMPins] {
         foreach shape [$port getGeometry] {
-            if {[[$shape getTechLayer] getName] eq "Metal1"} {
-                lappend shapes [list [$shape xMin] [$shape yMin] [$shape xMax] [$shape yMax]]
+            if {[[$shape getTechLayer] getName] ne "Metal1"} {
+                continue
             }
+            set x1 [$shape xMin]
+            set x2 [$shape xMax]
+            if {$orient eq "MY"} {
+                lassign [list [expr {$width - $x2}] [expr {$width - $x1}]] x1 x2
+            }
+            lappend shapes [list $x1 [$shape yMin] $x2 [$shape yMax]]
         }
     }
 
@@ -232,7 +272,7 @@ proc template::place_cells {ring origin_x origin_y} {
     variable buffer_x
     variable prescaler_x
     for {set stage 0} {$stage < 15} {incr stage} {
-        place ${ring}_stage_$stage [expr {$origin_x + ($stage + 1) * $slot}] $origin_y
+        place ${ring}_stage_$stage [expr {$origin_x + ($stage + 1) * $slot}] $origin_y MY
     }
     place ${ring}_tie [expr {$origin_x + 16 * $slot}] $origin_y
     place ${ring}_enable_buffer [expr {$origin_x + $buffer_x}] $origin_y
@@ -252,8 +292,11 @@ proc template::place_cells {ring origin_x origin_y} {
 # Wiring of one template
 proc template::draw {ring origin_x origin_y} {
     variable slot
-    variable tracks
+    variable hop_y
     variable tap_y
+    variable tap_jog
+    variable tap_high
+    variable pickup_y
     variable bus_y
     variable buffer_x
     variable prescaler_x
@@ -271,79 +314,88 @@ proc template::draw {ring origin_x origin_y} {
     # Stage corner
     set x0 [expr {$origin_x + $slot}]
     set y0 $origin_y
+    set hop [expr {$y0 + $hop_y}]
 
-    # Chain, Y of each stage to A of the next
+    # Chain, Y of each stage to A of the next on Metal2
+    # Start each hop on the stage's own Metal2 strip for Y, at its left
+    # edge, and end it over the Via1 landing on the next stage's A.
     for {set node 0} {$node < 14} {incr node} {
-        set track [expr {$y0 + [lindex $tracks [expr {$node % 2}]]}]
-        set from [expr {$x0 + $node * $slot + $y_x}]
+        set strip [expr {$x0 + $node * $slot + $y_x - 0.105}]
         set to [expr {$x0 + ($node + 1) * $slot + $a_x}]
         set wire [wiring ${ring}_node_$node]
-        landing ${ring}_stage_[expr {$node + 1}] A $to $track
-        cut $wire Via2_YY $from $track
-        horizontal $wire Metal3 $from $to $track
-        a_stack $wire $to $track
-        cut $wire Via2_YY $to $track
+        landing ${ring}_stage_[expr {$node + 1}] A $to $hop
+        cut $wire Via1_YY $to $hop
+        box $wire Metal2 $strip [expr {$hop - 0.10}] [expr {$to + 0.10}] [expr {$hop + 0.10}]
     }
 
     # Tap, Y of the last stage to A of the first and the prescaler clock
-    # Node 14 would meet node 0 on track 0 at stage 0, so it lands there on
-    # track 1 and runs on Metal4 above the chain.
+    # Rise from the last stage's strip to the Metal4 run over the stages,
+    # and leave the row upward before the prescaler, so that the tap passes
+    # no other pin of it within 2 um.
     set wire [wiring ${ring}_tap]
     set last [expr {$x0 + 14 * $slot + $y_x}]
     set first [expr {$x0 + $a_x}]
-    set low [expr {$y0 + [lindex $tracks 0]}]
-    set high [expr {$y0 + [lindex $tracks 1]}]
+    set low [expr {$y0 + $pickup_y}]
     set run [expr {$y0 + $tap_y}]
+    set jog [expr {$origin_x + $tap_jog}]
+    set high [expr {$y0 + $tap_high}]
     lassign $clock_at clock_x clock_y
     set clock_x [expr {$origin_x + $prescaler_x + $clock_x}]
     set clock_y [expr {$y0 + $clock_y}]
-    landing ${ring}_stage_0 A $first $high
+    landing ${ring}_stage_0 A $first $hop
     landing $prescaler CLK $clock_x $clock_y
 
     riser $wire $last $low $run
-    a_stack $wire $first $high
-    riser $wire $first $high $run
+    a_stack $wire $first $hop
+    riser $wire $first $hop $run
+    box $wire Metal4 [expr {$first - 0.10}] [expr {$run - 0.10}] [expr {$jog + 0.10}] [expr {$run + 0.10}]
+    vertical $wire Metal4 $jog $run $high
+    box $wire Metal4 [expr {$jog - 0.10}] [expr {$high - 0.10}] [expr {$clock_x + 0.10}] [expr {$high + 0.10}]
     a_stack $wire $clock_x $clock_y
-    riser $wire $clock_x $clock_y $run
-    box $wire Metal4 [expr {$first - 0.10}] [expr {$run - 0.10}] [expr {$clock_x + 0.10}] [expr {$run + 0.10}]
+    riser $wire $clock_x $clock_y $high
 
-    # Tied enables of stages 1 to 14, a Metal2 bus under the stages
+    # Tied enables of stages 1 to 14, a Metal3 bus from the tie
+    # Land each EN at the top of its column, stack Via2 on the landing and
+    # stretch the landing's Metal2 left for the minimum area, away from the
+    # hop that crosses the column below it.
     set wire [wiring ${ring}_enable_high]
     lassign $en_at en_x en_y
     lassign $tie_at tie_x tie_y
     set tie_x [expr {$origin_x + 16 * $slot + $tie_x}]
-    set bus [expr {$y0 + $bus_y}]
+    set en_y [expr {$y0 + $en_y}]
     landing ${ring}_tie L_HI $tie_x [expr {$y0 + $tie_y}]
     cut $wire Via1_YY $tie_x [expr {$y0 + $tie_y}]
-    drop $wire $tie_x $bus [expr {$y0 + $tie_y}]
+    vertical $wire Metal2 $tie_x $en_y [expr {$y0 + $tie_y}]
+    cut $wire Via2_YY $tie_x $en_y
     for {set stage 1} {$stage < 15} {incr stage} {
         set x [expr {$x0 + $stage * $slot + $en_x}]
-        landing ${ring}_stage_$stage EN $x [expr {$y0 + $en_y}]
-        cut $wire Via1_YY $x [expr {$y0 + $en_y}]
-        drop $wire $x $bus [expr {$y0 + $en_y}]
+        landing ${ring}_stage_$stage EN $x $en_y
+        cut $wire Via1_YY $x $en_y
+        box $wire Metal2 [expr {$x - 0.605}] [expr {$en_y - 0.145}] [expr {$x + 0.10}] [expr {$en_y + 0.145}]
+        cut $wire Via2_YY $x $en_y
     }
-    box $wire Metal2 [expr {$x0 + $slot + $en_x - 0.10}] [expr {$bus - 0.10}] \
-        [expr {$tie_x + 0.10}] [expr {$bus + 0.10}]
+    horizontal $wire Metal3 [expr {$x0 + $slot + $en_x}] $tie_x $en_y
 
-    # Enable stub, entry buffer to stage 0 on Metal3 under the guard bar
+    # Enable stub, entry buffer to stage 0 on Metal3 across the guard bar
     set wire [wiring ${ring}_enable_stage]
     lassign $buffer_at out_x out_y
     set out_x [expr {$origin_x + $buffer_x + $out_x}]
     set out_y [expr {$y0 + $out_y}]
+    set bus [expr {$y0 + $bus_y}]
     set x [expr {$x0 + $en_x}]
-    landing ${ring}_stage_0 EN $x [expr {$y0 + $en_y}]
+    landing ${ring}_stage_0 EN $x $en_y
     landing ${ring}_enable_buffer X $out_x $out_y
-    cut $wire Via1_YY $x [expr {$y0 + $en_y}]
-    vertical $wire Metal2 $x $bus [expr {$y0 + $en_y}]
+    cut $wire Via1_YY $x $en_y
+    vertical $wire Metal2 $x $bus $en_y
     cut $wire Via2_XX $x $bus
     horizontal $wire Metal3 $out_x $x $bus
     cut $wire Via2_XX $out_x $bus
     vertical $wire Metal2 $out_x $bus $out_y
     cut $wire Via1_YY $out_x $out_y
 
-    # Guard, side bars on Metal2 from the VSS rail and a top bar
-    # Keep the top bar under the VDD rail, clear of the supply via stacks
-    # that a TopMetal1 strap drops onto the rails.
+    # Guard, side bars on Metal2 from the VSS rail
+    # The rails close the guard above and below. A top bar under the VDD
+    # rail would lie 0.12 um from the tap's run and load it.
     if {$mode eq "reserve"} {
         set wire VSS
     } else {
@@ -354,13 +406,6 @@ proc template::draw {ring origin_x origin_y} {
         box $wire Metal2 [expr {$side + $left}] [expr {$y0 - 0.10}] [expr {$side + $right}] [expr {$y0 + $guard_top}]
         cut $wire Via1_XX [expr {$side + ($left + $right) / 2.0}] $y0
     }
-    box $wire Metal2 [expr {$origin_x + $left}] [expr {$y0 + $guard_top - 0.20}] \
-        [expr {$origin_x + 17 * $slot + $right}] [expr {$y0 + $guard_top}]
-}
-
-# Metal2 from a pin's via down to the bus, ending flush with the bus
-proc template::drop {wire x bus y} {
-    box $wire Metal2 [expr {$x - 0.10}] [expr {$bus - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.145}]
 }
 
 # Via stack onto a pin, Metal1 to Metal2
@@ -380,10 +425,13 @@ proc template::riser {wire x y run} {
 }
 
 # Blockages of one template
-# Routing obstructions over the template box and its halo, on every
-# routing layer, and over each reserved shape outside the halo with a
-# clearance. Placement blockages over the halo only, as fixed cells under
-# a placement blockage fail the placer's checks.
+# Routing obstructions on every routing layer over the template box and
+# its halo, and over each piece of a node or the tap grown by a whole
+# halo where that reaches past the box's halo; over each other reserved
+# shape outside the halo, with a clearance. Placement blockages over the
+# box's halo, and over the grown pieces above and below the row; never
+# over the row itself, as fixed cells under a placement blockage fail the
+# placer's checks.
 proc template::block_out {origin_x origin_y} {
     variable width
     variable row
@@ -392,6 +440,7 @@ proc template::block_out {origin_x origin_y} {
     variable halo_layers
     variable reserved
     variable clearance
+    variable piece_halo
     set block [ord::get_db_block]
     set x1 [dbu [expr {$origin_x - $halo_x}]]
     set y1 [dbu [expr {$origin_y - $halo_y}]]
@@ -401,19 +450,42 @@ proc template::block_out {origin_x origin_y} {
         odb::dbObstruction_create $block [layer $name] $x1 $y1 $x2 $y2
     }
 
-    set margin [dbu $clearance]
+    # Reserved shapes reaching past the box's halo
+    set row_bottom [dbu $origin_y]
+    set row_top [dbu [expr {$origin_y + $row}]]
     set outside 0
     foreach shape $reserved {
-        lassign $shape name left bottom right top
+        lassign $shape net name left bottom right top
+        if {[regexp {_(node_\d+|tap)$} $net]} {
+            set margin [dbu $piece_halo]
+        } else {
+            set margin [dbu $clearance]
+        }
+        set left [expr {$left - $margin}]
+        set bottom [expr {$bottom - $margin}]
+        set right [expr {$right + $margin}]
+        set top [expr {$top + $margin}]
         if {$left >= $x1 && $right <= $x2 && $bottom >= $y1 && $top <= $y2} {
             continue
         }
-        odb::dbObstruction_create $block [layer $name] [expr {$left - $margin}] [expr {$bottom - $margin}] \
-            [expr {$right + $margin}] [expr {$top + $margin}]
         incr outside
+        if {$margin != [dbu $piece_halo]} {
+            odb::dbObstruction_create $block [layer $name] $left $bottom $right $top
+            continue
+        }
+        foreach name $halo_layers {
+            odb::dbObstruction_create $block [layer $name] $left $bottom $right $top
+        }
+        if {$top > $row_top} {
+            odb::dbBlockage_create $block $left [expr {max($bottom, $row_top)}] $right $top
+        }
+        if {$bottom < $row_bottom} {
+            odb::dbBlockage_create $block $left $bottom $right [expr {min($top, $row_bottom)}]
+        }
     }
     set reserved {}
 
+    # Placement around the box
     set inner_x1 [dbu $origin_x]
     set inner_x2 [dbu [expr {$origin_x + $width}]]
     set inner_y1 [dbu $origin_y]

@@ -18,6 +18,15 @@
 #     overlaps the ring's halo: the bounding box of its stages, tie and
 #     guard fills grown by 2.0 um; a shape touching the halo's edge lies
 #     outside it;
+#   - a shape of any net other than the ring's own nets and the supply
+#     nets overlaps the halo of a piece of a net the ring drives: a shape
+#     of a chain node or of the tap (ring_a_node_N, ring_a_tap for ring A)
+#     grown by 2.0 um; a shape touching the halo's edge lies outside it,
+#     and a shape near several pieces is named once, with the first piece
+#     in the order of net names and dump lines;
+#   - an instance other than the ring's own (ring_a_*, prescale_a_0) and
+#     the fill cells (sg13g2_fill_*) overlaps the halo of such a piece; an
+#     instance touching the halo's edge lies outside it;
 #   - the supply shapes clipped to ring A's halo, moved, differ from those
 #     clipped to the same halo moved onto ring B.
 #
@@ -208,8 +217,6 @@ proc check::twin {name from to} {
 # Grow the box of the template cells only: the enable buffer and the
 # prescaler sit outside the halo and are reached by the ring's own nets.
 proc check::halo {instances ring} {
-    variable halo
-    variable units
     set bounds {}
     foreach name [dict keys $instances] {
         if {![regexp "^${ring}_(stage_\\d+|tie|guard_fill_\\d+_\\d+)\$" $name]} {
@@ -224,8 +231,15 @@ proc check::halo {instances ring} {
                 [expr {max($right, $x2)}] [expr {max($top, $y2)}]]
         }
     }
+    grown $bounds
+}
+
+# Box grown by the halo
+proc check::grown {shape} {
+    variable halo
+    variable units
     set grow [expr {round($halo * $units)}]
-    lassign $bounds left bottom right top
+    lassign $shape left bottom right top
     list [expr {$left - $grow}] [expr {$bottom - $grow}] [expr {$right + $grow}] [expr {$top + $grow}]
 }
 
@@ -398,6 +412,78 @@ proc check::foreign {nets shapes halos} {
     }
 }
 
+# Pieces of the nets a ring drives
+# Each piece is its text for a finding and its halo, in the order of net
+# names and, within a net, of the dump's lines.
+proc check::pieces {nets shapes ring} {
+    set pieces {}
+    foreach name [lsort -dictionary [dict keys $nets]] {
+        if {![regexp "^${ring}_(node_\\d+|tap)\$" $name]} {
+            continue
+        }
+        foreach shape [dict get $shapes $name] {
+            lassign $shape kind layer x1 y1 x2 y2 source
+            lappend pieces "$name $kind $layer [box $x1 $y1 $x2 $y2] ($source)" [grown [list $x1 $y1 $x2 $y2]]
+        }
+    }
+    return $pieces
+}
+
+# First piece whose halo a box overlaps, or nothing
+proc check::piece_near {shape pieces} {
+    foreach {piece halo} $pieces {
+        if {[overlap $shape $halo] ne ""} {
+            return $piece
+        }
+    }
+    return {}
+}
+
+# Foreign shapes and cells near each ring's pieces
+proc check::near_pieces {nets shapes instances} {
+    variable supply_types
+    variable halo
+    foreach ring {ring_a ring_b} {
+        set letter [string toupper [string index $ring end]]
+        set pieces [pieces $nets $shapes $ring]
+
+        # Shapes of other nets
+        set checked 0
+        foreach name [lsort -dictionary [dict keys $nets]] {
+            if {[string match ${ring}_* $name] || [dict get $nets $name] in $supply_types} {
+                continue
+            }
+            foreach shape [dict get $shapes $name] {
+                incr checked
+                lassign $shape kind layer x1 y1 x2 y2 source
+                set piece [piece_near [list $x1 $y1 $x2 $y2] $pieces]
+                if {$piece ne ""} {
+                    finding "net $name $kind $layer [box $x1 $y1 $x2 $y2] ($source) lies in the $halo um halo\
+                        of ring $letter's piece $piece"
+                }
+            }
+        }
+
+        # Other cells
+        set own [ring_instances $instances $ring]
+        set cells 0
+        foreach name [lsort -dictionary [dict keys $instances]] {
+            set master [dict get $instances $name master]
+            if {$name in $own || [string match sg13g2_fill_* $master]} {
+                continue
+            }
+            incr cells
+            set piece [piece_near [dict get $instances $name box] $pieces]
+            if {$piece ne ""} {
+                finding "instance $name $master [box {*}[dict get $instances $name box]] lies in the $halo um halo\
+                    of ring $letter's piece $piece"
+            }
+        }
+        say "$checked shapes of other nets and $cells other cells checked against the halos\
+            of ring $letter's [expr {[llength $pieces] / 2}] pieces"
+    }
+}
+
 # Supply shapes in both halos
 # Clip ring B's shapes to ring A's halo moved, so that this comparison
 # sees the supply alone when an instance has moved.
@@ -464,6 +550,7 @@ proc check::run {path} {
         say "halo of [string map {ring_a {ring A} ring_b {ring B}} $ring]: [box {*}$halo]"
     }
     foreign $nets $shapes $halos
+    near_pieces $nets $shapes $instances
     compare_supply $nets $shapes [dict get $halos ring_a] $shift_x $shift_y
     return $findings
 }

@@ -183,12 +183,12 @@ Findings of the second review
        frequencies differ by more than 0.1% with equal devices. The
        rings are to be routed so that one is a translated copy of the
        other, locked before the rest is routed.
-     - extracted block simulation of puf_tracker
-     - partly covered. The rings are translated templates with drawn
-       wires, and the template check fails on any difference between
-       them (doc/tracker.rst). The offset figure waits for the
-       extracted block simulation, in the pending row
-       library:block:puf_tracker
+     - extracted ring simulation of the routed block, ``make
+       block-rings``; template check
+     - covered now. The rings are translated templates with drawn
+       wires, the template check fails on any difference between them,
+       and ``make block-rings`` fails on an offset above 0.1% at either
+       corner (doc/tracker.rst, E1)
    * - S2
      - high
      - A request reaches the arbiter only while the counter clock is
@@ -273,11 +273,11 @@ Findings of the review of the changed tracker plan
        guard in the template, the mesh kept out of the halos, and a
        translation by an even number of rows or a multiple of the
        75.6 um strap pitch.
-     - extracted block simulation, offset at most 0.1%
-     - partly covered. The template check holds the halo, the
-       translation and the supply shapes in both halos alike
-       (doc/tracker.rst). The offset figure waits for the extracted
-       block simulation, in the pending row library:block:puf_tracker
+     - extracted ring simulation, offset at most 0.1%
+     - covered now. The template check holds the halo of the box and
+       of each piece of a ring net, the translation and the supply
+       shapes in both box halos alike, and ``make block-rings`` holds
+       the offset (doc/tracker.rst, E1)
    * - T3
      - high
      - The budget gives 20 CPU minutes to characterisation, but a
@@ -616,9 +616,11 @@ and the ring templates of block/template.tcl.
        cases run the rings without their wiring.
      - None in the gate-level flow, whose rings are driven by the bench
        at fixed periods. The rings with their wiring are the extracted
-       block simulation's.
-     - extracted block simulation
-     - waits for it, in the pending row library:block:puf_tracker
+       ring simulation's, and the gate-level cases and the loop budget
+       take its ring period.
+     - ``make block-rings``; block/sta.tcl and block/bench/run_cases.tcl
+       read its figures
+     - covered now
    * - P7
      - medium
      - block/sta.tcl's test for a loop left after its cuts read the
@@ -646,5 +648,120 @@ and the ring templates of block/template.tcl.
        lies near the top of the core.
      - None. The strap is far outside the halo, and the template check
        compares the supply shapes within the halos only.
-     - extracted block simulation, offset at most 0.1%
-     - waits for it, in the pending row library:block:puf_tracker
+     - extracted ring simulation, offset at most 0.1%
+     - covered now. The whole block is extracted, so the strap's
+       coupling is in the offset, which stays far under the limit
+       (doc/tracker.rst)
+
+Findings of the extracted rings
+-------------------------------
+
+E1 and E2 came from an extraction of the routed tracker at commit
+11cb8ee during the review of the plan. The others came from building
+that extraction into ``make block-rings`` (block/ring_extract.tcl,
+ring_cut.tcl and ring_sim.tcl) and redrawing the templates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 22 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - E1
+     - high
+     - Ring A ran 0.140% faster than ring B at typ and 0.143% at slow,
+       over the 0.1% limit. Ring B's tap carried 0.144 fF more than
+       ring A's. The tap left the template to reach the first prescaler
+       stage, and routed nets passed beside that stretch outside the
+       halo. The template check passed, as it looked within 2 um of the
+       template box only. The scripts of ``make block-rings``, run once
+       by hand on the routed block that commit 11cb8ee builds, give
+       +0.137% at typ and +0.140% at slow, with taps of 6.220 and
+       6.364 fF.
+     - The prescaler stage sits at the edge of the box halo. The tap
+       leaves the row upward and reaches the clock pin from above, 2 um
+       clear of the prescaler's other pins. Every piece of a chain node
+       or of the tap is blocked 2 um around on every routing layer, and
+       the template check fails on a shape of another net or a cell
+       within 2 um of any such piece.
+     - ``make block-rings``, offset at most 0.1% with a second method;
+       the template check and its cases; tests/rings with the patch
+       that loads one tap
+     - covered now
+   * - E2
+     - high
+     - The block's rings ran at 0.670 GHz at typ and 0.415 GHz at slow,
+       0.72 times the ring bench, because each chain node carried 2.1
+       to 2.2 fF against 1.06 fF in the cells. The gate-level cases and
+       the loop budget took the ring period from Liberty.
+     - The stages are mirrored (MY) so that each stage's Y faces the
+       next stage's A. Each hop is one Metal2 wire at 1.505 um from the
+       stage's own Metal2 for Y to a Via1 on A. EN is tied at the top
+       of its column to a Metal3 bus, above the hops. The guard's top
+       bar, 0.12 um from the tap's run, is gone. The gate-level cases
+       and the loop budget read the period from ``make block-rings``.
+     - ``make block-rings`` reports each ring against the bench, with
+       the goal of 0.85
+     - not met. The rings run 0.822 times the bench at typ and 0.818
+       at slow, listed as known misses in block/ring_sim.tcl. A chain
+       node still carries 1.54 fF and the tap 5.98 fF (doc/tracker.rst)
+   * - X1
+     - high
+     - Magic's extresist moves each coupling capacitor of a net onto
+       the substrate, and ext2spice keeps the coupling capacitor as
+       well (Magic issue 550). A chain node carried 3.9 fF in the RC
+       netlist against 2.14 fF in the C netlist of the same extraction.
+     - block/ring_cut.tcl takes the devices and resistors from the RC
+       netlist and every capacitor from the C netlist, spread over each
+       net's resistor nodes in proportion to Magic's node capacitance.
+       Each net keeps the C netlist's total.
+     - tests/rings, a hand case of the spread and of the totals
+     - covered now
+   * - X2
+     - high
+     - The kit's MOSFET models default to pre_layout=1, which adds an
+       estimate of the gate overlap for a schematic. Magic's netlist
+       does not set it, so the extracted rings counted the overlap
+       twice: the block of commit 11cb8ee ran at 0.562 GHz at typ.
+     - block/ring_cut.tcl marks every device pre_layout=0, as the
+       netlists of ``signoff extract`` are. The rings of commit 11cb8ee
+       then run at 0.668 and 0.667 GHz at typ and 0.414 and 0.413 GHz
+       at slow, near the review's 0.670 and 0.415 GHz, with the offsets
+       of E1.
+     - tests/rings, every kept device carries pre_layout=0
+     - covered now
+   * - X3
+     - medium
+     - A cut ring with its tie and prescaler reaches the operating point
+       only by source stepping, after ngspice warns that gmin stepping
+       failed. The characteriser's reader takes any "failed" as a
+       fault.
+     - block/ring_sim.tcl accepts those two warnings, and only when the
+       run ends with its closing line.
+     - tests/rings, log cases
+     - covered now
+   * - X4
+     - medium
+     - With every resistor of Magic's network and each capacitor spread
+       over every pair of resistor nodes, one ring took 6 minutes of
+       ngspice for 18 ns at typ, against 26 s with lumped nets.
+     - Resistors under 1 Ohm are shorted. A capacitor between two
+       resistive nets is spread in order over both nets' nodes, one
+       piece fewer than their node counts together, and pieces between
+       the same two nodes are summed. A ring takes about 30 s at typ
+       and 45 s at slow.
+     - ``make block-rings``; doc/ci_time.rst
+     - covered now
+   * - X5
+     - low
+     - The template check compares the supply shapes within the box
+       halos only. A supply via stack beside the tap's stretch outside
+       the box, in one ring only, would pass it.
+     - None in the check. The whole block is extracted, so such a stack
+       would show in the offset of ``make block-rings``.
+     - ``make block-rings``
+     - covered by the extracted offset only

@@ -6,9 +6,9 @@ ROOT := $(abspath ..)
 export FLOW_HOME ?= /opt/orfs/flow
 CELLS := sr_ring_stage_1 sr_arbiter_1
 
-.PHONY: all image image-check pinaccess pinaccess-check lefpins lefpins-check char crosscheck benches doc block template
+.PHONY: all image image-check pinaccess pinaccess-check lefpins lefpins-check char crosscheck benches doc block template rings
 
-all: image-check image pinaccess-check pinaccess lefpins-check lefpins char crosscheck benches doc block template
+all: image-check image pinaccess-check pinaccess lefpins-check lefpins char crosscheck benches doc block template rings
 
 # Image rule on every built cell
 image-check:
@@ -91,3 +91,15 @@ template:
 	cd $(ROOT) && tclsh tests/template/test_template_check.tcl
 	@echo "tests: template check on the routed block"
 	cd $(ROOT) && openroad -no_init -no_splash -exit tests/template/test_template_block.tcl
+
+# Rings of the routed block: cut-out, simulation figures, extraction's
+# refusals, then a deliberate tap load through the cut and ngspice
+rings:
+	@echo "tests: ring cut-out of the extraction"
+	cd $(ROOT) && tclsh tests/rings/test_ring_cut.tcl
+	@echo "tests: ring simulation figures, findings and logs"
+	cd $(ROOT) && tclsh tests/rings/test_ring_sim.tcl
+	@echo "tests: ring extraction's refused inputs"
+	cd $(ROOT) && tclsh tests/rings/test_ring_extract.tcl
+	@echo "tests: ring offset check against a tap load in ring B, 1 to 2 minutes of ngspice"
+	cd $(ROOT) && tclsh tests/rings/test_ring_fault.tcl

@@ -12,17 +12,18 @@
 # sim/CORNER/CASE beside the SDF. On the routed block, each net that the
 # bench reads or forces must be on the same cell pins as in the
 # synthesised netlist.
-# The taps run at the ring period that benches/ring_liberty.tcl predicts
-# from the corner's Liberty. A run with unequal rates goes on until it
-# has passed 64 net steps, so that test wraps; a run with equal rates
-# goes on for a fixed count of events. Runs are limited by simulated
-# time and by a count of steps. The prescalers' ratio is read from the
-# netlist, and Icarus reads the netlist and SDF as icarus_sdf.tcl writes
-# them. PATTERN is a glob over CORNER/CASE. Exits 1 when a case fails
-# that is not a known miss.
+# The taps run at the corner's ring period of the extracted block, from
+# the figures of block/ring_sim.tcl: build/block/rings/figures.txt, or
+# the file that RING_FIGURES names. A run with unequal rates goes on
+# until it has passed 64 net steps, so that test wraps; a run with equal
+# rates goes on for a fixed count of events. Runs are limited by
+# simulated time and by a count of steps. The prescalers' ratio is read
+# from the netlist, and Icarus reads the netlist and SDF as
+# icarus_sdf.tcl writes them. PATTERN is a glob over CORNER/CASE. Exits
+# 1 when a case fails that is not a known miss.
 
 set bench_folder [file dirname [file normalize [info script]]]
-source [file join $bench_folder .. .. benches ring_liberty.tcl]
+source [file join $bench_folder .. .. char files.tcl]
 source [file join $bench_folder .. stages.tcl]
 source [file join $bench_folder check_steps.tcl]
 source [file join $bench_folder icarus_sdf.tcl]
@@ -33,7 +34,6 @@ namespace eval cases {
     variable block netlist
     variable work ""
     variable corners {typ slow}
-    variable liberty {typ lib/sown_ring_typ_1p20V_25C.lib slow lib/sown_ring_slow_1p08V_125C.lib}
     variable cells {cells/sr_ring_stage_1.v cells/sr_arbiter_1.v}
     variable kit_verilog {sg13g2_stdcell.v sg13g2_udp.v}
 
@@ -535,7 +535,6 @@ proc cases::main {arguments} {
     variable jobs
     variable only
     variable corners
-    variable liberty
     variable queue
     variable known_misses
     variable misses
@@ -557,14 +556,20 @@ proc cases::main {arguments} {
     }
     set misses [dict get $known_misses $block]
     cd $root
+
+    # Ring period of each corner, in ps
+    set figures [stage::ring_figures]
+    set periods [dict create]
+    foreach corner $corners {
+        dict set periods $corner [expr {1000.0 * [stage::ring_period $figures $corner]}]
+        say [format "%s: ring period %.3f ps from %s" $corner [dict get $periods $corner] $figures]
+    }
     set program [prepare]
 
-    # Cases of each corner at the ring's period from Liberty
+    # Cases of each corner at its ring period
     foreach corner $corners {
-        set period [expr {1000.0 * [dict get [ring::prediction [char::liberty_read [dict get $liberty $corner]]] period]}]
-        say [format "%s: ring period %.3f ps from %s" $corner $period [dict get $liberty $corner]]
         # A selected case brings its calibrating case
-        set all [corner_cases $period]
+        set all [corner_cases [dict get $periods $corner]]
         set chosen {}
         foreach case $all {
             if {[string match $only $corner/[dict get $case name]]} {

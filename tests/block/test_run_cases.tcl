@@ -1,16 +1,18 @@
-# Block selection and probe check of the gate-level cases, tests
+# Block selection, ring periods and probe check of the gate-level cases, tests
 #
 # Usage: tclsh tests/block/test_run_cases.tcl, from the repository's root
 
 source [file join [file dirname [info script]] .. harness.tcl]
 source [file join [file dirname [info script]] .. .. block bench run_cases.tcl]
 test::setup block
+unset -nocomplain env(RING_FIGURES)
 
-# Repository root in the scratch folder with the given files
+# Repository root in the scratch folder with the given files and good ring figures
 proc stub_root {name files} {
     file delete -force [test::scratch $name]
     file mkdir [test::scratch $name]
-    dict for {path text} $files {
+    set figures [dict create build/block/rings/figures.txt [test::text [test::fixture figures_good.txt]]]
+    dict for {path text} [dict merge $figures $files] {
         test::write [test::scratch $name $path] $text
     }
     return [test::scratch $name]
@@ -93,6 +95,54 @@ test::case "the routed block has its own known misses" {
     test::equal $cases::misses {}
     catch {run_main $root {}}
     test::equal [lsort [dict keys $cases::misses]] {slow/skew_0.0 typ/skew_0.0}
+}
+
+# Ring periods
+test::case "missing ring figures fail before the netlist is read" {
+    set root [stub_root cases_figures [dict create build/block/puf_tracker.v [netlist] \
+        build/block/puf_tracker_typ.sdf "" build/block/puf_tracker_slow.sdf ""]]
+    file delete $root/build/block/rings/figures.txt
+    test::fails "cannot read the ring figures build/block/rings/figures.txt" {run_main $root {}}
+    test::equal [file exists $root/build/block/sim] 0
+}
+
+test::case "ring figures without a corner's period fail" {
+    set env(RING_FIGURES) [test::fixture figures_no_typ_period.txt]
+    try {
+        test::fails "has no period_ns for corner typ" {run_main [stub_root cases_period {}] {}}
+    } finally {
+        unset env(RING_FIGURES)
+    }
+}
+
+test::case "each corner's taps run at its period from the ring figures, in ps" {
+    set stubs {prepare schedule report}
+    foreach name $stubs {
+        rename cases::$name cases::saved_$name
+    }
+    proc cases::prepare {} {
+        variable divide 4
+        return program
+    }
+    proc cases::schedule {program} {}
+    proc cases::report {} {
+        return 0
+    }
+    set cases::queue {}
+    try {
+        run_main [stub_root cases_periods {}] {--only */equal}
+        set periods [lmap item $cases::queue {
+            lassign $item corner case
+            list $corner [dict get $case period_a] [dict get $case period_b]
+        }]
+        test::equal $periods {{typ 1341.03 1341.03} {slow 2161.18 2161.18}}
+    } finally {
+        set cases::queue {}
+        foreach name $stubs {
+            rename cases::$name {}
+            rename cases::saved_$name cases::$name
+        }
+    }
 }
 
 # Probes

@@ -1,4 +1,4 @@
-# Block stages and the block selection of block/sta.tcl, tests
+# Block stages, ring figures and the inputs of block/sta.tcl, tests
 #
 # Usage: tclsh tests/block/test_stages.tcl, from the repository's root,
 # with OpenSTA's sta on the path
@@ -17,15 +17,19 @@ proc stub_root {name paths} {
     return [test::scratch $name]
 }
 
-# Exit status and output of block/sta.tcl in a root, STA_BLOCK unset when empty
-proc run_sta {root block} {
+# Exit status and output of block/sta.tcl in a root, at the typical corner
+# STA_BLOCK and RING_FIGURES are unset when empty.
+proc run_sta {root block {figures ""}} {
     set script [file join $test::root block sta.tcl]
     set here [pwd]
-    set saved [array get ::env STA_BLOCK]
-    if {$block eq ""} {
-        unset -nocomplain ::env(STA_BLOCK)
-    } else {
-        set ::env(STA_BLOCK) $block
+    set names {STA_CORNER STA_BLOCK RING_FIGURES}
+    set saved [concat {*}[lmap name $names {array get ::env $name}]]
+    foreach {name value} [list STA_CORNER "" STA_BLOCK $block RING_FIGURES $figures] {
+        if {$value eq ""} {
+            unset -nocomplain ::env($name)
+        } else {
+            set ::env($name) $value
+        }
     }
     cd $root
     try {
@@ -39,7 +43,9 @@ proc run_sta {root block} {
         }
     } finally {
         cd $here
-        unset -nocomplain ::env(STA_BLOCK)
+        foreach name $names {
+            unset -nocomplain ::env($name)
+        }
         array set ::env $saved
     }
     return [list $status $output]
@@ -82,7 +88,74 @@ test::case "an empty path stands for no file" {
     stage::present [list $root/build/block/puf_tracker.v ""]
 }
 
-# Block selection of block/sta.tcl
+# Ring figures
+test::case "the ring figures are the ring simulation's unless RING_FIGURES names a file" {
+    set saved [array get ::env RING_FIGURES]
+    try {
+        unset -nocomplain ::env(RING_FIGURES)
+        test::equal [stage::ring_figures] build/block/rings/figures.txt
+        set ::env(RING_FIGURES) /tmp/elsewhere.txt
+        test::equal [stage::ring_figures] /tmp/elsewhere.txt
+    } finally {
+        unset -nocomplain ::env(RING_FIGURES)
+        array set ::env $saved
+    }
+}
+
+test::case "the ring simulation's figures give each corner its period" {
+    test::equal [stage::ring_period [test::fixture figures_good.txt] typ] 1.34103
+    test::equal [stage::ring_period [test::fixture figures_good.txt] slow] 2.16118
+}
+
+test::case "the corners' lines may come in any order" {
+    test::equal [stage::ring_period [test::fixture figures_mixed.txt] typ] 1.34103
+    test::equal [stage::ring_period [test::fixture figures_mixed.txt] slow] 2.16118
+}
+
+test::case "missing ring figures fail by their path" {
+    set path [test::scratch figures_missing.txt]
+    file delete $path
+    test::fails "cannot read the ring figures $path" {stage::ring_period $path typ}
+}
+
+test::case "a line cut short fails at any corner" {
+    foreach corner {typ slow} {
+        test::fails "line 4 is not CORNER KEY VALUE: typ ring_a_ghz" {
+            stage::ring_period [test::fixture figures_garbled.txt] $corner
+        }
+    }
+}
+
+test::case "a value that is no number fails" {
+    test::fails "line 3 is not CORNER KEY VALUE: typ period_ns nan" {
+        stage::ring_period [test::fixture figures_not_number.txt] slow
+    }
+}
+
+test::case "a corner without its period fails, the other still reads" {
+    test::fails "has no period_ns for corner typ" {stage::ring_period [test::fixture figures_no_typ_period.txt] typ}
+    test::equal [stage::ring_period [test::fixture figures_no_typ_period.txt] slow] 2.16118
+    test::fails "has no period_ns for corner fast" {stage::ring_period [test::fixture figures_good.txt] fast}
+}
+
+test::case "a key given twice fails at any corner" {
+    foreach corner {typ slow} {
+        test::fails "line 5 gives typ period_ns again" {
+            stage::ring_period [test::fixture figures_twice.txt] $corner
+        }
+    }
+}
+
+test::case "a zero or negative period fails" {
+    test::fails "gives corner slow a period_ns of 0, not above zero" {
+        stage::ring_period [test::fixture figures_zero.txt] slow
+    }
+    test::fails "gives corner typ a period_ns of -1.34103, not above zero" {
+        stage::ring_period [test::fixture figures_negative.txt] typ
+    }
+}
+
+# Inputs of block/sta.tcl
 test::case "sta.tcl on the routed block without its SPEF fails, though the synthesised files are there" {
     set root [stub_root sta_spef {build/block/puf_tracker.v build/block/puf_tracker_typ.sdf build/block/6_final.v}]
     lassign [run_sta $root routed] status output
@@ -108,6 +181,25 @@ test::case "sta.tcl with an unknown block fails" {
     lassign [run_sta $root placed] status output
     test::equal $status 2
     if {[string first "unknown block 'placed'" $output] < 0} {
+        error "unexpected output: $output"
+    }
+}
+
+test::case "sta.tcl without the ring figures fails before it writes" {
+    set root [stub_root sta_figures {build/block/6_final.v build/block/6_final.spef}]
+    lassign [run_sta $root routed] status output
+    test::equal $status 2
+    if {[string first "sta: cannot read the ring figures build/block/rings/figures.txt" $output] < 0} {
+        error "unexpected output: $output"
+    }
+    test::equal [file exists $root/build/block/routed] 0
+}
+
+test::case "sta.tcl with ring figures that lack the corner's period fails" {
+    set root [stub_root sta_period {build/block/puf_tracker.v}]
+    lassign [run_sta $root "" [test::fixture figures_no_typ_period.txt]] status output
+    test::equal $status 2
+    if {[string first "sta: [test::fixture figures_no_typ_period.txt] has no period_ns for corner typ" $output] < 0} {
         error "unexpected output: $output"
     }
 }

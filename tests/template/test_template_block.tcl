@@ -12,7 +12,7 @@ test::setup template
 namespace eval block {
     variable routed [file join $test::root build block 6_final.odb]
 
-    # One Metal3 track, the pitch of block/make_tracks.tcl
+    # One track of a horizontal layer, the pitch of block/make_tracks.tcl
     variable track 420
 }
 
@@ -83,15 +83,15 @@ test::case "the routed block passes and its dump leaves it unchanged" {
 }
 
 # Moved by one track
-# Move the Metal3 run of ring_b_node_5 up by one track, destroying and
+# Move the Metal2 hop of ring_b_node_5 up by one track, destroying and
 # drawing its box again, as dbSBox has no setter for its rectangle.
-test::case "a ring B wire moved by one Metal3 track fails" {
+test::case "a ring B hop moved up by one track fails" {
     set copy [block::damaged moved_track {
         set net [$block findNet ring_b_node_5]
         set moved 0
         foreach special [$net getSWires] {
             foreach box [$special getWires] {
-                if {[$box isVia] || [[$box getTechLayer] getName] ne "Metal3"} {
+                if {[$box isVia] || [[$box getTechLayer] getName] ne "Metal2"} {
                     continue
                 }
                 set layer [$box getTechLayer]
@@ -103,14 +103,14 @@ test::case "a ring B wire moved by one Metal3 track fails" {
             }
         }
         if {$moved != 1} {
-            error "ring_b_node_5 has $moved Metal3 wire boxes, not 1"
+            error "ring_b_node_5 has $moved Metal2 wire boxes, not 1"
         }
     }]
     lassign [block::check $copy moved_track] code lines
     test::equal $code 1
     test::equal [lindex $lines end] "template check: FAIL, 2 findings"
-    block::including $lines "ring_a_node_5 special Metal3 * has no twin in ring_b_node_5" \
-        "ring_b_node_5 special Metal3 * has no twin in ring_a_node_5"
+    block::including $lines "ring_a_node_5 special Metal2 * has no twin in ring_b_node_5" \
+        "ring_b_node_5 special Metal2 * has no twin in ring_a_node_5"
 }
 
 # Foreign wire in the halo

@@ -4,7 +4,8 @@
 #
 # Cases are small dumps in tests/cases/template: two rings of two stages,
 # ring B 20 rows above ring A, with rails, a TopMetal1 strap, a supply via
-# stack and the guard in each halo, and a few foreign wires outside.
+# stack and the guard in each halo, a tap that runs out of the halo to the
+# first prescaler stage, and a few foreign wires outside.
 
 source [file join [file dirname [info script]] .. harness.tcl]
 source [file join [file dirname [info script]] .. .. block template_check.tcl]
@@ -192,9 +193,13 @@ test::case "a ring B wire in ring A's halo fails" {
             "shape ring_b_tap special Metal5 44030 48240 44230 48440 wire"
     }]
     set found [findings $path]
-    test::equal [llength $found] 2
+    test::equal [llength $found] 17
     including $found "net ring_b_tap special Metal5 44.030 48.240 44.230 48.440 um (wire)\
-        lies in the halo of ring A, 38.320 43.360 51.920 51.140 um"
+        lies in the halo of ring A, 38.320 43.360 51.920 51.140 um" \
+        "net ring_b_tap special Metal5 44.030 48.240 44.230 48.440 um (wire) lies in the 2.0 um halo\
+            of ring A's piece ring_a_node_0 special Metal3 42.385 46.800 45.015 47.000 um (wire)" \
+        "instance ring_a_stage_0 sr_ring_stage_1 42.240 45.360 44.160 49.140 um lies in the 2.0 um halo\
+            of ring B's piece ring_b_tap special Metal5 44.030 48.240 44.230 48.440 um (wire)"
 }
 
 test::case "a foreign patch in ring B's halo fails" {
@@ -211,8 +216,105 @@ test::case "a block pin of a foreign net in ring A's halo fails" {
         after "shape enable regular Metal2 30000 46000 35600 46200 wire"
             "shape enable pin Metal3 51000 47000 51920 47200 wire"
     }]
-    single [findings $path] "net enable pin Metal3 51.000 47.000 51.920 47.200 um (wire)\
-        lies in the halo of ring A, 38.320 43.360 51.920 51.140 um"
+    set found [findings $path]
+    test::equal [llength $found] 2
+    including $found "net enable pin Metal3 51.000 47.000 51.920 47.200 um (wire)\
+        lies in the halo of ring A, 38.320 43.360 51.920 51.140 um" \
+        "net enable pin Metal3 51.000 47.000 51.920 47.200 um (wire) lies in the 2.0 um halo\
+            of ring A's piece ring_a_tap special Metal4 44.030 48.240 59.620 48.440 um (wire)"
+}
+
+# Halos of the pieces
+test::case "a routed net beside the tap's outside stretch fails" {
+    single [check tap_beside.txt] "net prescaled_a regular Metal4 52.500 46.140 58.000 46.340 um (wire)\
+        lies in the 2.0 um halo of ring A's piece ring_a_tap special Metal4 44.030 48.240 59.620 48.440 um (wire)"
+}
+
+test::case "a foreign wire 1.99 um from a tap piece fails" {
+    set path [edited tap_near.txt {
+        after "shape prescaled_a regular Metal2 66000 47000 66200 55000 wire"
+            "shape prescaled_a regular Metal4 52500 46050 57000 46250 wire"
+    }]
+    single [findings $path] "net prescaled_a regular Metal4 52.500 46.050 57.000 46.250 um (wire)\
+        lies in the 2.0 um halo of ring A's piece ring_a_tap special Metal4 44.030 48.240 59.620 48.440 um (wire)"
+}
+
+test::case "foreign wires 2.0 um from tap pieces pass" {
+    set path [edited tap_edge.txt {
+        after "shape prescaled_a regular Metal2 66000 47000 66200 55000 wire"
+            "shape prescaled_a regular Metal4 52500 46040 57000 46240 wire"
+        after "shape prescaled_a regular Metal2 66000 47000 66200 55000 wire"
+            "shape prescaled_a regular Metal3 61620 47000 62000 49000 wire"
+    }]
+    test::equal [findings $path] {}
+}
+
+test::case "a foreign wire 1.99 um right of the tap's end fails" {
+    set path [edited tap_end.txt {
+        after "shape prescaled_a regular Metal2 66000 47000 66200 55000 wire"
+            "shape prescaled_a regular Metal3 61610 47000 62000 49000 wire"
+    }]
+    single [findings $path] "net prescaled_a regular Metal3 61.610 47.000 62.000 49.000 um (wire)\
+        lies in the 2.0 um halo of ring A's piece ring_a_tap special Metal4 44.030 48.240 59.620 48.440 um (wire)"
+}
+
+test::case "a foreign wire near a chain node of ring B fails" {
+    set path [edited node_near.txt {
+        after "shape grant_a regular Metal2 69900 55000 70100 55400 rect"
+            "shape grant_a regular Metal5 43000 120600 44000 120800 wire"
+    }]
+    set found [findings $path]
+    test::equal [llength $found] 2
+    including $found "net grant_a regular Metal5 43.000 120.600 44.000 120.800 um (wire)\
+        lies in the halo of ring B, 38.320 118.960 51.920 126.740 um" \
+        "net grant_a regular Metal5 43.000 120.600 44.000 120.800 um (wire) lies in the 2.0 um halo\
+            of ring B's piece ring_b_node_0 special Metal3 42.385 122.400 45.015 122.600 um (wire)"
+}
+
+test::case "a foreign cell beside the tap's outside stretch fails" {
+    set path [edited cell_near.txt {
+        after "instance prescale_b_1 sg13g2_dfrbp_1 MX 81120 128520 81120 124740 95040 128520"
+            "instance _16_ sg13g2_inv_1 MX 53280 52920 53280 49140 54720 52920"
+    }]
+    single [findings $path] "instance _16_ sg13g2_inv_1 53.280 49.140 54.720 52.920 um lies in the 2.0 um halo\
+        of ring A's piece ring_a_tap special Metal4 44.030 48.240 59.620 48.440 um (wire)"
+}
+
+test::case "a fill cell beside the tap's outside stretch passes" {
+    set path [edited fill_near.txt {
+        after "instance prescale_b_1 sg13g2_dfrbp_1 MX 81120 128520 81120 124740 95040 128520"
+            "instance FILLER_3_111 sg13g2_fill_2 MX 53280 52920 53280 49140 54240 52920"
+    }]
+    test::equal [findings $path] {}
+}
+
+test::case "a ring's own enable stub beside a chain node passes" {
+    set path [edited enable_stage.txt {
+        after "net ring_a_enable_high SIGNAL" "net ring_a_enable_stage SIGNAL"
+        after "net ring_b_enable_high SIGNAL" "net ring_b_enable_stage SIGNAL"
+        after "shape ring_a_enable_high special Metal2 47425 45910 47625 48045 wire"
+            "shape ring_a_enable_stage special Metal3 37440 46300 42430 46500 wire"
+        after "shape ring_b_enable_high special Metal2 47425 121510 47625 123645 wire"
+            "shape ring_b_enable_stage special Metal3 37440 121900 42430 122100 wire"
+    }]
+    test::equal [findings $path] {}
+}
+
+test::case "a ring B wire beside ring A's tap fails for both rings" {
+    set path [edited other_tap.txt {
+        after "shape ring_b_tap special Metal4 44030 123840 59620 124040 wire"
+            "shape ring_b_tap special Metal5 52500 46140 57000 46340 wire"
+    }]
+    set found [findings $path]
+    test::equal [llength $found] 4
+    including $found \
+        "ring_b_tap special Metal5 52.500 46.140 57.000 46.340 um (wire) has no twin in ring_a_tap" \
+        "net ring_b_tap special Metal5 52.500 46.140 57.000 46.340 um (wire) lies in the 2.0 um halo\
+            of ring A's piece ring_a_tap special Metal4 44.030 48.240 59.620 48.440 um (wire)" \
+        "net ring_a_tap special Metal4 44.030 48.240 59.620 48.440 um (wire) lies in the 2.0 um halo\
+            of ring B's piece ring_b_tap special Metal5 52.500 46.140 57.000 46.340 um (wire)" \
+        "instance prescale_a_0 sg13g2_dfrbp_1 52.800 45.360 66.720 49.140 um lies in the 2.0 um halo\
+            of ring B's piece ring_b_tap special Metal5 52.500 46.140 57.000 46.340 um (wire)"
 }
 
 # Supply

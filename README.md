@@ -17,9 +17,11 @@ On a fresh machine with the tools below, from the repository's root:
 
 `make` builds everything from source into build/. `make test` builds,
 places and routes the tracker block and checks its ring templates
-(`make block`), runs the block's gate-level cases on the synthesised and
-the routed netlist (`make block-sim`) and the project's own tests, and
-then runs the sign-off command on the whole library,
+(`make block`), extracts the block's two rings and simulates them at
+both corners, failing when they differ by more than 0.1%
+(`make block-rings`), runs the block's gate-level cases on the
+synthesised and the routed netlist (`make block-sim`) and the project's
+own tests, and then runs the sign-off command on the whole library,
 `signoff run signoff/sown_ring.toml`. CI runs
 `.ci/run`, which installs the packages that the build uses and then
 calls `make test`.
@@ -28,9 +30,9 @@ calls `make test`.
 
 | tool | use |
 |---|---|
-| Magic | the image and the cells from layout/, LEF |
+| Magic | the image and the cells from layout/, LEF, the extraction of the routed block's rings |
 | KLayout (Python module) | pSD finish of each GDS, the image check |
-| ngspice | characterisation and benches |
+| ngspice | characterisation, benches and the routed block's rings |
 | Tcl 8.6 | the characteriser and the Verilog generator |
 | signoff | the project's sign-off: DRC, abutment, LVS, extraction, LEF, Liberty, arcs, specification rows and planted faults |
 | OpenSTA, Yosys, Icarus Verilog | read the Liberty and Verilog views; synthesis, timing, SDF and the gate-level test of the tracker block |
@@ -52,7 +54,7 @@ signoff/sown_ring.limits.toml are locked and are never edited here.
 | layout/ | image.tcl (the image), cells/CELL.tcl (personalisations), build.tcl, finish_gds.py, and the checks check_image.py, check_pin_access.tcl, check_lef_pins.tcl |
 | cells/ | CELL.spice schematics, CELL.v models |
 | char/ | the characteriser and its deck templates |
-| block/ | the tracker block: rtl/puf_tracker.v, synth.tcl (Yosys), sta.tcl (OpenSTA and SDF), the flow's config.mk with its Tcl (connect.tcl, make_tracks.tcl, the ring templates template*.tcl), the template check template_dump.tcl and template_check.tcl, and bench/ with its gate-level test |
+| block/ | the tracker block: rtl/puf_tracker.v, synth.tcl (Yosys), sta.tcl (OpenSTA and SDF), the flow's config.mk with its Tcl (connect.tcl, make_tracks.tcl, the ring templates template*.tcl), the template check template_dump.tcl and template_check.tcl, the extracted rings ring_extract.tcl (Magic), ring_cut.tcl, ring_sim.tcl and ring_deck.sp, and bench/ with its gate-level test |
 | benches/ | specification benches that signoff runs (ring, stage, pair, arbiter), the ring's Liberty check and the arbiter's second deck |
 | lef/, lib/ | committed LEF and Liberty views, held equal to the rebuilt ones |
 | signoff/ | sown_ring.toml, the locked limits, the pending list |

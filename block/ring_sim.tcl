@@ -34,11 +34,13 @@ namespace eval rings {
     variable offset_limit 0.1
     variable ratio_goal 0.85
 
-    # Known misses of the frequency goal: corner and the reason
-    # Measured on the routed block, design review E2.
+    # Known misses of the frequency goal: corner, floor and the reason
+    # Measured on the routed block at 0.822 (typ) and 0.818 (slow), design
+    # review E2. A ratio under its floor fails, so that a worse layout
+    # cannot hide behind the listed miss.
     variable miss_reason "each chain node carries 0.48 fF more than in the bench, mostly beside\
         the next stage's EN and Y, and the tap carries its return wire and the prescaler's clock"
-    variable known_misses [list typ $miss_reason slow $miss_reason]
+    variable known_misses [list typ [list 0.81 $miss_reason] slow [list 0.81 $miss_reason]]
 
     # Second method: agreement within a quarter of the larger offset,
     # and 0.01 points of percent for the simulator's own noise
@@ -51,14 +53,14 @@ namespace eval rings {
 
     # Simulation: step, and stop time by corner process
     # The stop leaves 7 rises of the tap for a ring down to about 0.45 GHz
-    # at typ and 0.28 GHz at slow; a slower ring fails its measure.
+    # at typ and 0.28 GHz at slow. A slower ring fails its measure.
     variable step 5p
     variable stops {tt 20n ss 32n}
 
     # Operating point warnings that source stepping then recovers
-    # Cut rings with their tie and prescaler reach the operating point only
-    # by source stepping; a run where that fails too ends without its
-    # closing line and fails.
+    # Accept them because a cut ring with its tie and prescaler reaches its
+    # operating point only by source stepping. A run where that fails too
+    # ends without its closing line and fails.
     variable recovered {^Warning: (Dynamic|True) gmin stepping failed$}
 
     # Runs side by side and the time-out of each
@@ -320,10 +322,15 @@ proc rings::findings {figures misses} {
             }
         }
 
-        # Frequency goal, against the miss list
-        set short [format "%s: the slower ring runs %.3f times the bench" $corner $ratio]
-        if {$ratio < $ratio_goal && [dict exists $misses $corner]} {
-            lappend missed "$short, under [format %.2f $ratio_goal]; known: [dict get $misses $corner]"
+        # Frequency goal, against the miss list and its floor
+        set short [format "%s: the slower ring runs %.4f times the bench" $corner $ratio]
+        if {[dict exists $misses $corner]} {
+            lassign [dict get $misses $corner] floor reason
+        }
+        if {$ratio < $ratio_goal && [dict exists $misses $corner] && $ratio < $floor} {
+            lappend failures "$short, under the floor [format %.2f $floor] of its listed miss"
+        } elseif {$ratio < $ratio_goal && [dict exists $misses $corner]} {
+            lappend missed "$short, under [format %.2f $ratio_goal]; known: $reason"
         } elseif {$ratio < $ratio_goal} {
             lappend failures "$short, under [format %.2f $ratio_goal]"
         } elseif {[dict exists $misses $corner]} {

@@ -55,6 +55,13 @@ The measurement gates nothing.
      - 21 min 50 s
      - 38 min 6 s
      - SIGNOFF OPEN, through pending rows only
+   * - 2c9a116
+     - the redrawn ring templates, the two rings of the routed block
+       extracted and simulated at both corners (``make block-rings``),
+       and their tests with a tap load in the cut
+     - 27 min 28 s
+     - 47 min 57 s
+     - SIGNOFF OPEN, through pending rows only
 
 In the run of b07d36f the characteriser took about 48 s of the wall time. Each
 corner ran its two arcs as two ngspice processes at once, and the
@@ -87,3 +94,14 @@ difference does not measure the change.
 In the run of c491ae6 the flow of ``make block`` took 76 s of wall time
 on two cores, and signoff's routed check, DRC and LVS of the routed
 block, 103 s.
+
+In the run of 2c9a116 the flow of ``make block`` took 256 s of wall time
+on two cores, 219 s of it in detailed routing, which took six passes,
+the last three on one or no violation. Where that violation lay was
+not looked up. The eight
+ngspice runs of ``make block-rings`` took 269 s of CPU time, two at a
+time, and Magic's extraction of the whole block about 5 s. The test
+with a tap load in the cut takes about 3 minutes of CPU time. The test
+with a wire beside ring B's tap in the layout, added after this run,
+took 2 min 42 s of CPU time outside CI. Other work ran on the machine
+during this run, so its wall time is an upper bound.

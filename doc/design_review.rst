@@ -765,3 +765,120 @@ ring_cut.tcl and ring_sim.tcl) and redrawing the templates.
        would show in the offset of ``make block-rings``.
      - ``make block-rings``
      - covered by the extracted offset only
+
+Review of the redrawn templates and the extracted rings
+-------------------------------------------------------
+
+One reviewer who saw the plan, this change and the build read the
+templates, the template check and the three scripts of ``make
+block-rings``, and tried some cases by hand on copies outside the
+repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 22 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - F1
+     - medium
+     - The block's GDS has no metal fill, and nothing keeps the kit's
+       filler out of the halos. Fill tiles about 0.42 um from a chain
+       node or the tap, in a pattern that need not repeat 75.6 um
+       higher, could exceed the 0.08 fF that the offset allows.
+       Reasoning only, the filler was not run.
+     - Proposed: draw the kit's nofill layers over each halo and piece
+       halo, and run the template check and ``make block-rings`` on a
+       filled copy.
+     - none yet
+     - open
+   * - F2
+     - medium
+     - Magic's coupling reaches 8 um and falls off as one over the
+       distance. A Metal4 wire 2 um beside an 8.7 um Metal4 line
+       couples 0.215 fF in the reviewer's test structure. A routed net
+       3.4 um from ring A's tap couples 0.027 fF in this build, another
+       near ring B's 0.011 fF. A passing template check therefore does
+       not by itself hold the offset.
+     - None in the check. The extracted offset is the judge, and it
+       covers the whole block.
+     - ``make block-rings``
+     - covered by the extracted offset only
+   * - F3
+     - low
+     - The second method counts coupling between chain nodes as ground
+       capacitance, while a neighbour's opposite swing makes it weigh
+       1.58 times as much (0.1 fF between node_5 and node_6 of a copy:
+       +4.586 ps against +2.90 ps predicted). An offset made of
+       neighbour coupling could fail the agreement inside the limit.
+       The method runs at typ only.
+     - Proposed: split the capacitance table into ground and coupling
+       and probe a coupling once.
+     - the fault patch plants a ground load only
+     - open
+   * - F4
+     - low
+     - The 5 ps step lengthens a ring's period by about 0.30% (1.309319
+       against 1.305437 ns with 1 ps), and leaving out the prescaler's
+       internal loads by about 0.34%. The offset moves by 0.0001
+       points and the ratio to the bench by 0.001, since the bench's
+       ring shortens with the step too.
+     - None. The bias reaches the loop budget and the gate-level cases
+       as a period about 0.6% long, against a loop slack of 2.4 ns at
+       typ.
+     - stated in doc/tracker.rst
+     - accepted
+   * - F5
+     - low
+     - The known miss of the frequency goal had no floor, so a return
+       to the Metal3 hops (0.718) would still have passed.
+     - Each listed miss carries a floor, 0.81 at both corners, and a
+       ratio under it fails.
+     - tests/rings, cases just under and over a floor
+     - covered now
+   * - F6
+     - low
+     - The cut rings run on ideal supplies, one ring at a time. About
+       15 Ohm more in one ring's supply path would move the offset by
+       0.1%. Reasoning only.
+     - None. The rails, the strap's via stack and its x are alike in
+       both templates.
+     - none
+     - open
+   * - F7
+     - low
+     - The tap's route and blockages assume the pins of sg13g2_dfrbp_1.
+       With sr_dffr_1 as the first prescaler stage, D or RESET_B may
+       fall under the blockage, and the router would find no access.
+     - Take the route from the master's pins when sr_dffr_1 takes the
+       place.
+     - the template's landing check fails on a missed CLK only
+     - open, for the change to sr_dffr_1
+   * - F8
+     - low
+     - Magic names some resistor nodes differently in the two rings,
+       and the spread pairs coupling pieces by name, not by place. The
+       effect is at most about 0.005%, with resistances under 40 Ohm.
+     - None.
+     - none
+     - accepted
+   * - F9
+     - low
+     - The tap load patch acts in the cut, so no layout fault passes
+       through the labels, Magic and the cut.
+     - A second test draws a 2 um Metal4 wire 0.30 um beside ring B's
+       tap on a copy of the routed GDS and runs the extraction, the
+       cut and the simulation on it.
+     - tests/rings/test_ring_layout_fault.tcl
+     - covered now
+   * - F10
+     - low
+     - doc/tracker.rst gave a predicted offset from a run before the
+       last change of the cut.
+     - The figures are taken again from one run and name it.
+     - doc/tracker.rst
+     - covered now

@@ -93,7 +93,7 @@ template:
 	cd $(ROOT) && openroad -no_init -no_splash -exit tests/template/test_template_block.tcl
 
 # Rings of the routed block: cut-out, simulation figures, extraction's
-# refusals, then a deliberate tap load through the cut and ngspice
+# refusals, then deliberate tap loads, in the cut and in the layout
 rings:
 	@echo "tests: ring cut-out of the extraction"
 	cd $(ROOT) && tclsh tests/rings/test_ring_cut.tcl
@@ -103,3 +103,5 @@ rings:
 	cd $(ROOT) && tclsh tests/rings/test_ring_extract.tcl
 	@echo "tests: ring offset check against a tap load in ring B, 1 to 2 minutes of ngspice"
 	cd $(ROOT) && tclsh tests/rings/test_ring_fault.tcl
+	@echo "tests: ring offset check against a wire beside ring B's tap in the layout, 1 to 2 minutes of ngspice"
+	cd $(ROOT) && PYTHON_EXE=$(PYTHON) tclsh tests/rings/test_ring_layout_fault.tcl

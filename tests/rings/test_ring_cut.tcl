@@ -2,7 +2,7 @@
 #
 # Usage: tclsh tests/rings/test_ring_cut.tcl, from the repository's root
 #
-# The case tests/cases/rings/tiny is a hand-written extraction in Magic's
+# The case tests/cases/rings/tiny is a small extraction in Magic's
 # formats, with two rings alike: for ring A (ring B on a_*_900#)
 #
 #   - ring_a_node_0, a NAND of the tap and ring_a_enable_high (X0 to X3,

@@ -167,18 +167,29 @@ test::case "an unlisted corner at 0.8501 of the bench passes" {
 }
 
 test::case "a listed corner at 0.8499 is a miss, not a failure" {
-    set verdict [rings::findings [dict create typ [corner 0.0 0.8499]] {typ {long tap}}]
+    set verdict [rings::findings [dict create typ [corner 0.0 0.8499]] {typ {0.84 {long tap}}}]
     passes $verdict
     test::equal [llength [dict get $verdict misses]] 1
     test::equal [string match "typ: *known: long tap" [lindex [dict get $verdict misses] 0]] 1
 }
 
+test::case "a listed corner just under its floor fails" {
+    fails_with [rings::findings [dict create typ [corner 0.0 0.8399]] {typ {0.84 {long tap}}}] \
+        "typ: the slower ring runs 0.8399 times the bench, under the floor"
+}
+
+test::case "a listed corner just over its floor is a miss" {
+    set verdict [rings::findings [dict create typ [corner 0.0 0.8401]] {typ {0.84 {long tap}}}]
+    passes $verdict
+    test::equal [llength [dict get $verdict misses]] 1
+}
+
 test::case "a miss listed for slow does not excuse typ" {
-    fails_with [rings::findings [dict create typ [corner 0.0 0.8499]] {slow {long tap}}] "typ: the slower ring runs"
+    fails_with [rings::findings [dict create typ [corner 0.0 0.8499]] {slow {0.84 {long tap}}}] "typ: the slower ring runs"
 }
 
 test::case "a listed corner at 0.8501 is reported as mended" {
-    set verdict [rings::findings [dict create typ [corner 0.0 0.8501]] {typ {long tap}}]
+    set verdict [rings::findings [dict create typ [corner 0.0 0.8501]] {typ {0.84 {long tap}}}]
     passes $verdict
     test::equal [dict get $verdict misses] {}
     test::equal [llength [dict get $verdict mended]] 1

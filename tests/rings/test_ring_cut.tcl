@@ -25,6 +25,7 @@
 #     1.2e-16 F, VDD-tap 0.1.
 
 source [file join [file dirname [info script]] .. harness.tcl]
+source [file join [file dirname [info script]] commands.tcl]
 source [file join [file dirname [info script]] .. .. block ring_cut.tcl]
 test::setup rings
 
@@ -72,16 +73,9 @@ proc run_script {arguments {here ""}} {
     if {$here ne ""} {
         cd $here
     }
-    set failed [catch {exec tclsh $::script {*}$arguments 2>@1} output options]
+    set outcome [commands::status tclsh $::script {*}$arguments]
     cd $before
-    if {!$failed} {
-        return [list 0 $output]
-    }
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] ne "CHILDSTATUS"} {
-        error "ring_cut.tcl did not run: $output"
-    }
-    list [lindex $code 2] $output
+    return $outcome
 }
 
 # Failure in the procs and through the script

@@ -8,6 +8,7 @@
 # read, in about a second. Dumps in tests/cases/rings.
 
 source [file join [file dirname [info script]] .. harness.tcl]
+source [file join [file dirname [info script]] commands.tcl]
 test::setup rings
 
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
@@ -25,15 +26,7 @@ proc extract {gds dump} {
     file delete -force $work
     set command [list env RING_GDS=$gds RING_DUMP=$dump RING_WORK=$work \
         magic -dnull -noconsole -rcfile $::magicrc $::script]
-    set failed [catch {exec {*}$command < /dev/null 2>@1} output options]
-    if {!$failed} {
-        return [list 0 $output]
-    }
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] ne "CHILDSTATUS"} {
-        error "Magic did not run: $output"
-    }
-    list [lindex $code 2] $output
+    commands::status {*}$command < /dev/null
 }
 
 # Exit 2 with the reason given

@@ -12,6 +12,7 @@
 # Needs the extraction: without it, it fails.
 
 source [file join [file dirname [info script]] .. harness.tcl]
+source [file join [file dirname [info script]] commands.tcl]
 test::setup rings
 
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
@@ -20,25 +21,6 @@ if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
 set tree [test::scratch fault tree]
 set work [test::scratch fault work]
 set stage [file join $test::root build extracted sr_ring_stage_1.spice]
-
-# Script run: exit status and output
-proc run_status {args} {
-    set failed [catch {exec {*}$args 2>@1} output options]
-    if {!$failed} {
-        return [list 0 $output]
-    }
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] ne "CHILDSTATUS"} {
-        error "[lindex $args 1] did not run: $output"
-    }
-    list [lindex $code 2] $output
-}
-
-# Lines of an output that match a pattern
-proc matching {output pattern} {
-    lsearch -all -inline -regexp [split $output \n] $pattern
-}
-
 
 # Patched tree
 test::case "the tap load patch applies to a copy of the ring scripts" {
@@ -49,7 +31,7 @@ test::case "the tap load patch applies to a copy of the ring scripts" {
     }
     file copy [file join $test::root char] [file join $tree char]
     set patch [file join $test::root tests faults ring_tap_load.patch]
-    lassign [run_status patch -p1 -d $tree -i $patch] status output
+    lassign [commands::status patch -p1 -d $tree -i $patch] status output
     if {$status != 0} {
         error "patch does not apply: $output"
     }
@@ -72,7 +54,7 @@ test::case "the extraction of build/block/rings is copied" {
 
 # Patched cut
 test::case "the patched cut runs" {
-    lassign [run_status tclsh [file join $tree block ring_cut.tcl] $work] status output
+    lassign [commands::status tclsh [file join $tree block ring_cut.tcl] $work] status output
     if {$status != 0} {
         error "exit $status: $output"
     }
@@ -85,24 +67,7 @@ test::case "the patched cut runs" {
 
 # Patched simulation
 test::case "the offset check fails on ring A faster, and both methods agree" {
-    puts "rings: simulating the typical corner with ngspice, 5 runs 2 at a time, 1 to 2 minutes"
-    flush stdout
-    lassign [run_status tclsh [file join $tree block ring_sim.tcl] --corner typ --jobs 2 --stage $stage $work] status output
-    set offsets [matching $output {^ring sim: typ: ring A .* offset [-+]}]
-    set predicted [matching $output {offset predicted from the capacitance}]
-    if {[llength $offsets] != 1 || [llength $predicted] != 1} {
-        error "exit $status, no figures of typ: [join [lrange [split $output \n] end-8 end] { | }]"
-    }
-    regexp {offset ([-+][0-9.]+)%} [lindex $offsets 0] -> simulated
-    regexp {capacitance ([-+][0-9.]+)%} [lindex $predicted 0] -> expected
-    puts "rings: simulated offset $simulated%, predicted $expected%"
-    test::equal $status 1
-    if {![llength [matching $output {FAIL typ: offset \+}]]} {
-        error "no line 'FAIL typ: offset +...': [join [matching $output FAIL] { | }]"
-    }
-    if {[llength [matching $output differ]]} {
-        error "the two methods differ: [join [matching $output differ] { | }]"
-    }
+    commands::faster_a tclsh [file join $tree block ring_sim.tcl] --stage $stage $work
 }
 
 test::summary

@@ -12,6 +12,7 @@
 # routed block and its dump: without them, it fails.
 
 source [file join [file dirname [info script]] .. harness.tcl]
+source [file join [file dirname [info script]] commands.tcl]
 test::setup rings
 
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
@@ -28,25 +29,6 @@ set work [test::scratch layout_fault work]
 set stage [file join $test::root build extracted sr_ring_stage_1.spice]
 set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 
-# Script run: exit status and output
-proc run_status {args} {
-    set failed [catch {exec {*}$args 2>@1} output options]
-    if {!$failed} {
-        return [list 0 $output]
-    }
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] ne "CHILDSTATUS"} {
-        error "[lindex $args 0] did not run: $output"
-    }
-    list [lindex $code 2] $output
-}
-
-# Lines of an output that match a pattern
-proc matching {output pattern} {
-    lsearch -all -inline -regexp [split $output \n] $pattern
-}
-
-
 # Loaded copy of the routed block
 test::case "a Metal4 wire is drawn beside ring B's tap on a copy" {
     foreach path [list $gds $dump] {
@@ -56,7 +38,7 @@ test::case "a Metal4 wire is drawn beside ring B's tap on a copy" {
     }
     file delete -force [test::scratch layout_fault]
     file mkdir $work
-    lassign [run_status $python [file join $test::root tests rings load_tap.py] $gds $dump $loaded] status output
+    lassign [commands::status $python [file join $test::root tests rings load_tap.py] $gds $dump $loaded] status output
     puts "rings: [lindex [split $output \n] end]"
     test::equal $status 0
 }
@@ -66,11 +48,11 @@ test::case "the copy is extracted and cut" {
     set ::env(RING_GDS) $loaded
     set ::env(RING_DUMP) $dump
     set ::env(RING_WORK) $work
-    lassign [run_status magic -dnull -noconsole -rcfile $magicrc [file join $test::root block ring_extract.tcl]] status output
+    lassign [commands::status magic -dnull -noconsole -rcfile $magicrc [file join $test::root block ring_extract.tcl]] status output
     if {$status != 0 || ![file exists [file join $work puf_tracker_rc.spice]]} {
-        error "extraction: exit $status: [join [matching $output {^ring extract}] { | }]"
+        error "extraction: exit $status: [join [commands::matching $output {^ring extract}] { | }]"
     }
-    lassign [run_status tclsh [file join $test::root block ring_cut.tcl] $work] status output
+    lassign [commands::status tclsh [file join $test::root block ring_cut.tcl] $work] status output
     if {$status != 0} {
         error "cut: exit $status: $output"
     }
@@ -86,25 +68,7 @@ test::case "the copy is extracted and cut" {
 
 # Simulation of the copy
 test::case "the offset check fails on ring A faster, and both methods agree" {
-    puts "rings: simulating the typical corner with ngspice, 5 runs 2 at a time, 1 to 2 minutes"
-    flush stdout
-    lassign [run_status tclsh [file join $test::root block ring_sim.tcl] --corner typ --jobs 2 --stage $stage $work] \
-        status output
-    set offsets [matching $output {^ring sim: typ: ring A .* offset [-+]}]
-    set predicted [matching $output {offset predicted from the capacitance}]
-    if {[llength $offsets] != 1 || [llength $predicted] != 1} {
-        error "exit $status, no figures of typ: [join [lrange [split $output \n] end-8 end] { | }]"
-    }
-    regexp {offset ([-+][0-9.]+)%} [lindex $offsets 0] -> simulated
-    regexp {capacitance ([-+][0-9.]+)%} [lindex $predicted 0] -> expected
-    puts "rings: simulated offset $simulated%, predicted $expected%"
-    test::equal $status 1
-    if {![llength [matching $output {FAIL typ: offset \+}]]} {
-        error "no line 'FAIL typ: offset +...': [join [matching $output FAIL] { | }]"
-    }
-    if {[llength [matching $output differ]]} {
-        error "the two methods differ: [join [matching $output differ] { | }]"
-    }
+    commands::faster_a tclsh [file join $test::root block ring_sim.tcl] --stage $stage $work
 }
 
 test::summary

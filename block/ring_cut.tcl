@@ -1,39 +1,4 @@
 # Ring cut-out of puf_tracker
-#
-# Usage: tclsh block/ring_cut.tcl FOLDER
-#
-# Reads the extraction that block/ring_extract.tcl wrote into FOLDER: the
-# devices and the resistors of the ring nets from puf_tracker_rc.spice,
-# every capacitor from puf_tracker_c.spice, and the capacitance that
-# Magic gives each resistor node in puf_tracker_flat.res.ext. Resistors
-# under 1 Ohm are shorted: with the few fF of a ring net their time
-# constant is under 0.01 ps, and each of them would add a node to every
-# simulation. A capacitor on a ring net is spread over the net's
-# remaining resistor nodes in proportion to Magic's node capacitance, so
-# each net keeps the total of the C netlist.
-#
-# Cuts each ring out by one rule, the same for both rings:
-#
-#   - the ring's nets are the nets ring_a_* (ring_b_*), every resistor
-#     node of them included;
-#   - a device is kept when its gate lies on a ring net, or its source or
-#     drain on a kept net;
-#   - a net is kept when it is a ring net, or the source, drain or gate
-#     of a kept device, supplies aside; repeat until nothing changes, so
-#     that the cut holds the fan-in of every kept net back to the supplies
-#     and the block's inputs;
-#   - every capacitor with an end on a kept net is kept, its other end on
-#     VSS when that end is not kept; every resistor between kept nets is
-#     kept.
-#
-# The loads of kept nets other than the ring's own are left out. A kept
-# net that nothing drives must be one of the block's inputs, which the
-# deck of block/ring_sim.tcl drives.
-#
-# Writes FOLDER/ring_a.spice and ring_b.spice, the elements of each ring
-# on the extraction's own node names, and FOLDER/capacitance.txt with the
-# capacitance on each ring net of both rings. Exit status 2 when it
-# cannot run.
 
 namespace eval cut {
     # Supplies and the block's inputs
@@ -44,6 +9,8 @@ namespace eval cut {
     variable rings {ring_a ring_b}
 
     # Resistors shorted, Ohm
+    # Short them because with the few fF of a ring net their time constant
+    # is under 0.01 ps, while each would add a node to every simulation.
     variable shorted 1.0
 
     variable real {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
@@ -277,8 +244,13 @@ proc cut::pieces {first second} {
 }
 
 # Whole extraction
-# Check that both netlists hold the same devices, and spread each
-# capacitor end on a ring net over that net's resistor nodes.
+# Read what block/ring_extract.tcl wrote into the folder: devices and
+# resistors from the RC netlist, every capacitor from the C netlist, and
+# Magic's capacitance of each resistor node. Check that both netlists
+# hold the same devices, short the smallest resistors, and spread each
+# capacitor end on a ring net over that net's resistor nodes in
+# proportion to that capacitance, so that each net keeps the total of the
+# C netlist.
 proc cut::read_flat {folder} {
     set resistive [read_netlist [file join $folder puf_tracker_rc.spice]]
     set lumped [read_netlist [file join $folder puf_tracker_c.spice]]
@@ -360,6 +332,15 @@ proc cut::read_flat {folder} {
 }
 
 # Elements of one ring
+# Cut each ring by one rule. Its nets are ring_a_* (ring_b_*) with every
+# resistor node. A device is kept when its gate lies on a ring net or its
+# source or drain on a kept net, and a net is kept when it is a ring net
+# or a terminal of a kept device, supplies aside, until nothing changes.
+# The cut so holds the fan-in of every kept net back to the supplies and
+# the block's inputs, and leaves out the loads of kept nets other than
+# the ring's own. A capacitor with an end on a kept net stays, its other
+# end on VSS when that end is not kept. A kept net that nothing drives
+# must be one of the block's inputs, which block/ring_sim.tcl drives.
 proc cut::ring {flat ring} {
     variable supplies
     variable inputs
@@ -540,6 +521,11 @@ proc cut::capacitance {flat ring} {
     return $totals
 }
 
+# Cut-out of both rings
+# Run as tclsh block/ring_cut.tcl FOLDER. Write FOLDER/ring_a.spice and
+# ring_b.spice, each ring's elements on the extraction's own node names,
+# and capacitance.txt with the capacitance on each ring net of both
+# rings. Exit status 2 when it cannot run.
 proc cut::main {arguments} {
     variable rings
     variable supplies

@@ -1,13 +1,4 @@
 # Ring extraction of puf_tracker
-#
-# Usage: RING_GDS=BLOCK.gds RING_DUMP=DUMP.txt RING_WORK=FOLDER magic -dnull -noconsole -rcfile KIT.magicrc block/ring_extract.tcl
-#
-# Flattens the routed block with every cell, labels each ring net of both
-# templates at one of its own special wires, and extracts with the kit's
-# Magic rules: coupling and ground capacitance for every net, resistance
-# for the ring nets. Writes into FOLDER the C netlist puf_tracker_c.spice,
-# the RC netlist puf_tracker_rc.spice with its resistor nodes in
-# puf_tracker_flat.res.ext, and the label of each ring net in labels.txt.
 
 namespace eval rings {
     # Magic names of the dump's routing layers
@@ -73,6 +64,14 @@ proc rings::label_points {path} {
     return $points
 }
 
+# Extraction of the routed block
+# Run as RING_GDS=BLOCK.gds RING_DUMP=DUMP.txt RING_WORK=FOLDER magic
+# -dnull -noconsole -rcfile KIT.magicrc block/ring_extract.tcl. Flatten the
+# block with every cell, label each ring net of both templates at one of
+# its own special wires, and extract by the kit's Magic rules: capacitance
+# of every net into FOLDER/puf_tracker_c.spice, resistance of the ring
+# nets into puf_tracker_rc.spice and puf_tracker_flat.res.ext, and each
+# label into labels.txt.
 proc rings::main {} {
     set gds [file normalize [setting RING_GDS]]
     set dump [setting RING_DUMP]

@@ -1,26 +1,4 @@
 # Ring simulation of puf_tracker
-#
-# Usage: tclsh block/ring_sim.tcl [--jobs N] [--stage NETLIST] [--corner NAME] FOLDER
-#
-# Simulates the two rings that block/ring_cut.tcl cut out of the routed
-# block, FOLDER/ring_a.spice and ring_b.spice, at every corner of
-# char/corners.tcl, beside the ring bench's ring of 15 extracted
-# sr_ring_stage_1 without wiring (NETLIST, build/extracted/
-# sr_ring_stage_1.spice by default), or at the corner NAME alone
-# (typ, slow). At the typical corner it also runs ring A with 1 fF more
-# on its tap and on node_7, for each net's sensitivity in ps/fF.
-#
-# Prints each ring's frequency, the offset of ring A against ring B in
-# percent of their mean, and the block's frequency against the bench's.
-# Checks the offset once more by a second method: the capacitance
-# differences of FOLDER/capacitance.txt times each net's sensitivity, over
-# the period. Writes FOLDER/figures.txt, which the gate-level cases and
-# the loop budget read for the ring period.
-#
-# Fails (exit 1) when the offset exceeds 0.1% at a corner, when the two
-# methods disagree, or when a ring runs under 0.85 times the bench at a
-# corner that the miss list does not name. Exit status 2 when it cannot
-# run.
 
 set rings_folder [file dirname [file normalize [info script]]]
 foreach part {files data decks measures runs} {
@@ -361,6 +339,19 @@ proc rings::report {figures} {
     join $lines \n
 }
 
+# Simulation of both rings
+# Run as tclsh block/ring_sim.tcl [--jobs N] [--stage NETLIST] [--corner
+# NAME] FOLDER. Simulate ring_a.spice and ring_b.spice of FOLDER at every
+# corner of char/corners.tcl, or at NAME alone (typ, slow), beside the
+# bench's ring of 15 extracted sr_ring_stage_1 without wiring (NETLIST,
+# build/extracted/sr_ring_stage_1.spice by default), and at typ ring A
+# with 1 fF more on its tap and on node_7 for their sensitivities. Print
+# each ring's frequency, the offset of ring A against ring B in percent
+# of their mean, the same offset predicted from capacitance.txt, and each
+# ring against the bench, and write figures.txt. Exit 1 when the offset
+# exceeds 0.1% at a corner, when the two methods disagree, or when a ring
+# runs under 0.85 times the bench at a corner that the miss list does not
+# name or under its floor; exit 2 when it cannot run.
 proc rings::main {arguments} {
     variable jobs
     variable seconds

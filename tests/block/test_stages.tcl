@@ -94,8 +94,8 @@ test::case "the ring figures are the ring simulation's unless RING_FIGURES names
     try {
         unset -nocomplain ::env(RING_FIGURES)
         test::equal [stage::ring_figures] build/block/rings/figures.txt
-        set ::env(RING_FIGURES) /tmp/elsewhere.txt
-        test::equal [stage::ring_figures] /tmp/elsewhere.txt
+        set ::env(RING_FIGURES) elsewhere/figures.txt
+        test::equal [stage::ring_figures] elsewhere/figures.txt
     } finally {
         unset -nocomplain ::env(RING_FIGURES)
         array set ::env $saved

@@ -1,12 +1,4 @@
-# Tap load on a copy of the routed GDS
-#
-# Usage: $PYTHON_EXE tests/rings/load_tap.py BLOCK.gds DUMP.txt OUT.gds
-#
-# Deliberate test bug, for tests/rings/test_ring_layout_fault.tcl only:
-# draws one unconnected Metal4 wire, 2 um long, 0.30 um above the left
-# end of the high run of ring B's tap, so that ring B's tap carries more
-# capacitance than ring A's. The run is the highest horizontal Metal4
-# wire of ring_b_tap in the template dump.
+# Deliberate test bug: a tap load on a copy of the routed GDS
 
 import sys
 
@@ -40,6 +32,14 @@ def high_run(dump_path):
 
 
 def main(arguments):
+    """Draw one unconnected Metal4 wire beside ring B's tap.
+
+    Run as $PYTHON_EXE tests/rings/load_tap.py BLOCK.gds DUMP.txt OUT.gds,
+    for tests/rings/test_ring_layout_fault.tcl only. The wire is 2 um long,
+    0.30 um above the left end of the high run of ring B's tap, the
+    highest horizontal Metal4 wire of ring_b_tap in the template dump, so
+    that ring B's tap carries more capacitance than ring A's.
+    """
     if len(arguments) != 3:
         raise ValueError("usage: load_tap.py BLOCK.gds DUMP.txt OUT.gds")
     source, dump_path, target = arguments

@@ -1,7 +1,10 @@
 # Ring cut-out of puf_tracker, tests
-#
-# Usage: tclsh tests/rings/test_ring_cut.tcl, from the repository's root
-#
+
+source [file join [file dirname [info script]] .. harness.tcl]
+source [file join [file dirname [info script]] commands.tcl]
+source [file join [file dirname [info script]] .. .. block ring_cut.tcl]
+test::setup rings
+
 # The case tests/cases/rings/tiny is a small extraction in Magic's
 # formats, with two rings alike: for ring A (ring B on a_*_900#)
 #
@@ -23,11 +26,6 @@
 #     (B 2.5), a_500-VSS 0.6, tap-a_600 0.3, a_600-a_700 0.7,
 #     node_0-a_700 0 (B written a_600 and a_700 first), enable_high-a_300
 #     1.2e-16 F, VDD-tap 0.1.
-
-source [file join [file dirname [info script]] .. harness.tcl]
-source [file join [file dirname [info script]] commands.tcl]
-source [file join [file dirname [info script]] .. .. block ring_cut.tcl]
-test::setup rings
 
 # Quiet product progress
 proc cut::say {text} {}

@@ -1,15 +1,13 @@
 # Ring extraction of puf_tracker, failing inputs, tests
-#
-# Usage: tclsh tests/rings/test_ring_extract.tcl, from the repository's root
-#
-# Runs block/ring_extract.tcl in Magic with the kit's start-up file
-# (PDK_ROOT, /opt/pdk by default) on inputs that it must refuse. It reads
-# the template dump before the GDS, so each run stops before the GDS is
-# read, in about a second. Dumps in tests/cases/rings.
 
 source [file join [file dirname [info script]] .. harness.tcl]
 source [file join [file dirname [info script]] commands.tcl]
 test::setup rings
+
+# Runs block/ring_extract.tcl in Magic with the kit's start-up file
+# (PDK_ROOT, /opt/pdk by default) on inputs that it must refuse. It reads
+# the template dump before the GDS, so each run stops before the GDS is
+# read, in about a second. Dumps in tests/cases/rings.
 
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
     set env(PDK_ROOT) /opt/pdk

@@ -1,7 +1,9 @@
 # Ring offset check against a deliberate tap load, test
-#
-# Usage: tclsh tests/rings/test_ring_fault.tcl, from the repository's root
-#
+
+source [file join [file dirname [info script]] .. harness.tcl]
+source [file join [file dirname [info script]] commands.tcl]
+test::setup rings
+
 # Copies block/ring_cut.tcl, block/ring_sim.tcl, block/ring_deck.sp and
 # char/ into a scratch tree, applies tests/faults/ring_tap_load.patch
 # there (0.2 fF more on ring B's tap), cuts the extraction of
@@ -10,10 +12,6 @@
 # fail on ring A running faster, and its second method must agree.
 # Takes 1 to 2 minutes with 2 ngspice jobs (about 3 minutes of CPU).
 # Needs the extraction: without it, it fails.
-
-source [file join [file dirname [info script]] .. harness.tcl]
-source [file join [file dirname [info script]] commands.tcl]
-test::setup rings
 
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
     set env(PDK_ROOT) /opt/pdk

@@ -1,7 +1,9 @@
 # Ring offset check against a tap load in the layout, test
-#
-# Usage: tclsh tests/rings/test_ring_layout_fault.tcl, from the repository's root
-#
+
+source [file join [file dirname [info script]] .. harness.tcl]
+source [file join [file dirname [info script]] commands.tcl]
+test::setup rings
+
 # Draws, with tests/rings/load_tap.py, a 2 um Metal4 wire 0.30 um beside
 # ring B's tap on a copy of build/block/6_final.gds, then runs the
 # product's extraction, cut and simulation on that copy at the typical
@@ -10,10 +12,6 @@
 # on ring A running faster, and its second method must agree. Takes 1 to
 # 2 minutes with 2 ngspice jobs (about 3 minutes of CPU). Needs the
 # routed block and its dump: without them, it fails.
-
-source [file join [file dirname [info script]] .. harness.tcl]
-source [file join [file dirname [info script]] commands.tcl]
-test::setup rings
 
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
     set env(PDK_ROOT) /opt/pdk

@@ -1,16 +1,14 @@
 # Ring simulation figures of puf_tracker, tests
-#
-# Usage: tclsh tests/rings/test_ring_sim.tcl, from the repository's root
-#
+
+source [file join [file dirname [info script]] .. harness.tcl]
+source [file join [file dirname [info script]] .. .. block ring_sim.tcl]
+test::setup rings
+
 # Figures and findings from hand-chosen periods, without ngspice. Offsets
 # are 200 (Pb - Pa) / (Pa + Pb) percent for periods Pa and Pb of ring A
 # and ring B. Logs in tests/cases/rings/runs are cut from a run of
 # block/ring_sim.tcl on the routed block; capacitance tables in
 # tests/cases/rings from block/ring_cut.tcl.
-
-source [file join [file dirname [info script]] .. harness.tcl]
-source [file join [file dirname [info script]] .. .. block ring_sim.tcl]
-test::setup rings
 
 # Periods of one corner, in ps
 proc periods {a b bench {node ""} {tap ""} {corner typ}} {

@@ -58,8 +58,8 @@ namespace eval template {
     # its Via1 landing keeps 0.215 um of Metal2 space from the stage's own
     # Metal2 for Y at 1.525 to 1.725; the tap's Via2 pickup on that strip
     # 5 nm right of its centre, away from A; EN high on its column, so that
-    # its landing keeps 0.305 um from the hop below it; A low, 0.80 um below
-    # the next stage's Metal2 for Y across the top.
+    # its landing keeps 0.305 um from the hop below it; A low, its landing
+    # 0.80 um below the stage's own Metal2 for Y across the top.
     variable a_x 1.210
     variable y_x 1.630
     variable en_at {0.705 2.055}

@@ -33,11 +33,14 @@ proc cut::say {text} {}
 set script [file join $test::root block ring_cut.tcl]
 
 # Copy of the tiny case
+# Keep the resistor nodes as .res.txt in the repository, which takes no
+# extraction output, and give them Magic's name in the copy.
 proc tiny {name} {
     set folder [test::scratch cut $name]
     file delete -force $folder
     file mkdir [file dirname $folder]
     file copy [test::fixture tiny] $folder
+    file rename [file join $folder puf_tracker_flat.res.txt] [file join $folder puf_tracker_flat.res.ext]
     return $folder
 }
 

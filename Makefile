@@ -81,8 +81,8 @@ build/block/puf_tracker.v: block/rtl/puf_tracker.v block/synth.tcl $(wildcard li
 	@mkdir -p build/block
 	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/block/synth.log -c block/synth.tcl
 
-build/block/puf_tracker_%.sdf: build/block/puf_tracker.v $(RING_FIGURES) block/sta.tcl block/stages.tcl block/loop_cuts.tcl \
-		$(wildcard lib/*.lib)
+build/block/puf_tracker_%.sdf: build/block/puf_tracker.v $(RING_FIGURES) block/sta.tcl block/stages.tcl block/loop_cuts.tcl block/chain.tcl \
+		signoff/sown_ring.limits.toml $(wildcard lib/*.lib)
 	set -o pipefail; PDK_ROOT=$(PDK_ROOT) STA_CORNER=$* sta -no_init -no_splash -exit block/sta.tcl | tee build/block/sta_$*.log
 
 # Routed tracker block with the ring templates, by OpenROAD-flow-scripts
@@ -136,8 +136,8 @@ $(RING_FIGURES): $(RING_WORK)/ring_a.spice block/ring_sim.tcl block/ring_deck.sp
 # Routed tracker block: timing and SDF at each corner, with its parasitics
 BLOCK_ROUTED_SDF := build/block/routed/puf_tracker_typ.sdf build/block/routed/puf_tracker_slow.sdf
 
-build/block/routed/puf_tracker_%.sdf: build/block/6_final.odb $(RING_FIGURES) block/sta.tcl block/stages.tcl block/loop_cuts.tcl \
-		$(wildcard lib/*.lib)
+build/block/routed/puf_tracker_%.sdf: build/block/6_final.odb $(RING_FIGURES) block/sta.tcl block/stages.tcl block/loop_cuts.tcl block/chain.tcl \
+		signoff/sown_ring.limits.toml $(wildcard lib/*.lib)
 	@mkdir -p build/block/routed
 	set -o pipefail; PDK_ROOT=$(PDK_ROOT) STA_BLOCK=routed STA_CORNER=$* sta -no_init -no_splash -exit block/sta.tcl | tee build/block/routed/sta_$*.log
 

@@ -2,6 +2,7 @@
 
 source [file join [file dirname [info script]] stages.tcl]
 source [file join [file dirname [info script]] loop_cuts.tcl]
+source [file join [file dirname [info script]] chain.tcl]
 
 # Corner from STA_CORNER, typ or slow
 set corner typ
@@ -40,6 +41,19 @@ if {[catch {stage::ring_period $figures $corner} extracted_period]} {
     puts "sta: $extracted_period"
     exit 2
 }
+
+# Counter clock limit of the corner, from the specification limits
+set limits signoff/sown_ring.limits.toml
+if {[catch {stage::rate_limit $limits $corner} limit]} {
+    puts "sta: $limit"
+    exit 2
+}
+lassign $limit limit_name limit_mhz
+
+# Margin of one over the loop above the limit
+# STA holds the routed loop to 1.05 times the limit, and the extracted
+# handshake bench judges the limit itself (design review L4).
+set rate_margin 1.05
 set folder [dict get $files folder]
 set sdf [stage::sdf $files $corner]
 set report [file join $folder sta_$corner.txt]
@@ -157,12 +171,6 @@ proc hops_delay {label bound hops} {
     return $total
 }
 
-# Delay chain hops
-proc chain_hops {transition} {
-    set instances [lsort -dictionary [lmap cell [get_cells chain_*] {get_full_name $cell}]]
-    return [lmap instance $instances {list $instance A X $transition}]
-}
-
 # Handshake of one ring's event
 # From the request register's clock to the return of ready, in five
 # parts: request and grant to the clock rise, acknowledge and register
@@ -252,6 +260,9 @@ set handle [open $sdf w]
 puts -nonewline $handle $text
 close $handle
 
+# Reset arcs of every stage but the last off
+disable_reset_arcs [lrange [chain_stages] 0 end-1]
+
 set chain_cells [llength [get_cells chain_*]]
 say "delay chain of $chain_cells cells"
 note "== handshake loop, arc by arc"
@@ -300,6 +311,13 @@ foreach {ring other} {a b b a} {
 }
 set period [tcl::mathfunc::min {*}$periods]
 
+# Last stage's reset arc off
+# Disable it once the loop and period sums have read it. The registers
+# capture on the clock's rise, when the OR has long been high, but the
+# capture clock's early arrival would otherwise run through it, one stage
+# instead of the ripple.
+disable_reset_arcs [lrange [chain_stages] end end]
+
 # Direction at the counter
 # grant_a is a clock at the arbiter, through the OR and the chain to the
 # counter, and data through the counter's logic; each step is captured by
@@ -325,6 +343,7 @@ keep_report "counter state at the shortest counter clock period" {
 say "analysis 2: loops cut at the grant OR, the request gates' admit inputs and the acknowledges' grant inputs"
 load_block
 cut_loops {grant_gate/A grant_gate/B request_gate_a/B request_gate_b/B acknowledge_a/A1 acknowledge_b/A1 ring_a_stage_0/A ring_b_stage_0/A}
+disable_reset_arcs [chain_stages]
 create_clock -name counter_clock -period $period [get_pins grant_gate/X]
 set_propagated_clock [all_clocks]
 set hold [worst_slack -path_delay min -through [get_pins request_register_a/Q] -fall_through [get_pins arbiter/GNT_A] -to [counter_data_pins]]
@@ -332,6 +351,13 @@ keep_report "hold of the direction" {
     report_checks -path_delay min -through [get_pins request_register_a/Q] -fall_through [get_pins arbiter/GNT_A] -to [counter_data_pins] -format full_clock_expanded -fields {slew cap fanout}
 }
 set counter_hold [worst_slack -path_delay min -from [get_pins -of_objects [counter_registers] -filter "direction==output"] -to [counter_data_pins]]
+
+# One over the loop against the counter clock limit
+lassign [stage::rate_verdict $loop $limit_mhz $rate_margin] rate rate_bound rate_met
+say [format "one over the loop %.1f MHz at %s; limit %s %s MHz, bound %.1f MHz at %.2f times" \
+    $rate $corner $limit_name $limit_mhz $rate_bound $rate_margin]
+note [format "\n== counter clock\none over the loop %.1f MHz\nlimit %s %s MHz from %s\nbound %.1f MHz, %.2f times the limit" \
+    $rate $limit_name $limit_mhz $limits $rate_bound $rate_margin]
 
 # Figures
 figure chain_cells $chain_cells
@@ -348,9 +374,16 @@ figure loop_budget_ns $budget
 figure loop_slack_ns [expr {$budget - $loop}]
 figure clock_period_min_ns $period
 figure state_margin_ns $state
+figure rate_mhz $rate
+figure rate_bound_mhz $rate_bound
 say "arcs and paths in $report"
 
 # Verdict
+if {!$rate_met} {
+    say [format "loop too slow at %s: %.1f MHz against a bound of %.1f MHz" $corner $rate $rate_bound]
+    lappend failures counter_clock_rate
+}
+
 # Hold the loop to a quarter of the prescaled period, so that each ring's
 # next event finds its register free with two events served at once.
 if {$loop > $budget} {

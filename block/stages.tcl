@@ -80,3 +80,51 @@ proc stage::ring_period {path corner} {
     }
     return $period
 }
+
+# Counter clock limit of a corner from the specification limits
+# Reads the one [[spec]] row of figure handshake.rate_mhz whose corners
+# hold the corner, with Python's TOML reader, and returns its name and its
+# min in MHz. No row, two rows, a min that is no number or another unit
+# fail, as does a file that is no TOML.
+proc stage::rate_limit {path corner} {
+    set script {
+import sys, tomllib
+path, corner = sys.argv[1:3]
+try:
+    with open(path, "rb") as handle:
+        limits = tomllib.load(handle)
+except (OSError, tomllib.TOMLDecodeError) as problem:
+    sys.exit(f"cannot read the limits {path}: {problem}")
+rows = [row for row in limits.get("spec", [])
+        if row.get("figure") == "handshake.rate_mhz" and corner in row.get("corners", [])]
+if len(rows) != 1:
+    sys.exit(f"{path} has {len(rows)} rows of handshake.rate_mhz for corner {corner}, not one")
+row = rows[0]
+value = row.get("min")
+if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0 or row.get("unit") != "MHz":
+    sys.exit(f"{path} row {row.get('name')} has no min above zero in MHz")
+print(row.get("name"), value)
+}
+    set python python3
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
+        set python $::env(PYTHON_EXE)
+    }
+    if {[catch {exec $python -c $script $path $corner 2>@1} output]} {
+        set lines [lsearch -all -inline -not -exact [split [string trim $output] \n] "child process exited abnormally"]
+        error [lindex $lines end]
+    }
+    lassign $output name limit
+    return [list $name $limit]
+}
+
+# One over the handshake loop against a counter clock limit
+# Returns the rate and the bound in MHz and whether the rate reaches the
+# bound, margin times the limit.
+proc stage::rate_verdict {loop_ns limit_mhz margin} {
+    if {![string is double -strict $loop_ns] || !($loop_ns > 0)} {
+        error "loop time $loop_ns is not a time above zero"
+    }
+    set rate [expr {1000.0 / $loop_ns}]
+    set bound [expr {$margin * $limit_mhz}]
+    return [list $rate $bound [expr {$rate >= $bound}]]
+}

@@ -72,7 +72,8 @@ doc:
 	cd $(ROOT) && PYTHON_EXE=$(PYTHON) tclsh tests/doc/test_block_pictures.tcl
 
 # Tracker block: step checker of the gate-level log, netlist and SDF for Icarus,
-# block stages with the block selection of sta.tcl, loop cuts and run_cases.tcl
+# block stages with the block selection of sta.tcl, loop cuts, run_cases.tcl
+# and the handshake faults
 block:
 	@echo "tests: step checker of the tracker block"
 	cd $(ROOT) && tclsh tests/block/test_check_steps.tcl
@@ -82,8 +83,12 @@ block:
 	cd $(ROOT) && tclsh tests/block/test_stages.tcl
 	@echo "tests: loop cuts of the block's timing"
 	cd $(ROOT) && tclsh tests/block/test_loop_cuts.tcl
+	@echo "tests: delay chain timing of the block"
+	cd $(ROOT) && tclsh tests/block/test_chain.tcl
 	@echo "tests: block selection and probe check of the gate-level cases"
 	cd $(ROOT) && tclsh tests/block/test_run_cases.tcl
+	@echo "tests: gate-level cases against the handshake faults, on copies of the synthesised netlist"
+	cd $(ROOT) && tclsh tests/block/test_handshake_faults.tcl
 
 # Template check of the tracker block: its cases, then damaged copies of the routed block
 template:

@@ -6,8 +6,8 @@
 # line "check steps: FAIL ..." on a lost or extra step, a step other
 # than +1 or -1 modulo 64, a wrong test, stable, response or decided,
 # a run of unequal rates whose test never wrapped, a grant that ended
-# before its request register cleared, and a missing, cut, empty or
-# garbled log. Steps pair with events by counts, since the arbiter may
+# before its request register cleared, a counter clock edge before the
+# first event, and a missing, cut, empty or garbled log. Steps pair with events by counts, since the arbiter may
 # serve pending events in either order.
 
 namespace eval steps {
@@ -135,6 +135,15 @@ proc steps::values {record} {
     }
 }
 
+# Fail on a counter clock edge before the first event
+# Only a request can move the counter clock. An edge before any event is
+# a real fault, or a net that the reset had not settled by the release.
+proc steps::early_edge {events edge time} {
+    if {[dict get $events A] + [dict get $events B] == 0} {
+        error "the counter clock $edge at $time before the first event"
+    }
+}
+
 # Checks, then a summary of the run
 proc steps::check {path} {
     variable modulus
@@ -166,6 +175,7 @@ proc steps::check {path} {
                 dict incr events [dict get $record ring]
             }
             rise {
+                early_edge $events rose $time
                 incr clocks
                 if {$pending ne ""} {
                     error "lost step: the counter clock at $pending_time made no step before the next at $time"
@@ -234,6 +244,9 @@ proc steps::check {path} {
                 set stable $next_stable
                 set response $next_response
                 set decided $next_decided
+            }
+            fall {
+                early_edge $events fell $time
             }
             outputs {
                 lassign [values $record] next next_stable next_response next_decided

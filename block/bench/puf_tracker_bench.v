@@ -170,6 +170,16 @@ module puf_tracker_bench;
     logged = outputs;
     $fdisplay(log, "release %0d test=%0d stable=%0d response=%0d decided=%0d", $time, test, stable, response, decided);
     watching = 1'b1;
+
+    // Fail on a handshake net that the reset has not settled
+    if ($isunknown(dut.prescaled_a)) unknown("prescaled_a");
+    if ($isunknown(dut.prescaled_b)) unknown("prescaled_b");
+    if ($isunknown(dut.request_a)) unknown("request_a");
+    if ($isunknown(dut.request_b)) unknown("request_b");
+    if ($isunknown(dut.grant_a)) unknown("grant_a");
+    if ($isunknown(dut.grant_b)) unknown("grant_b");
+    if ($isunknown(dut.counter_clock)) unknown("counter_clock");
+
     if (start_mode == "enable_in_flight") enable = 1'b1;
     else rst_n = 1'b1;
   endtask

@@ -45,8 +45,16 @@ namespace eval cases {
     variable near 2
     variable lead 20
 
+    # Place of a follow case's event in the other ring's pulse, as a share of it
+    variable follow 0.9
+
     # Outputs are read once quiet this long, in ps
-    variable settle 200
+    # Keep it above the skew between the output bits and below the gap
+    # between steps: on the routed block of the divide by 8, test[2] ran
+    # through one more flow buffer and settled 0.41 ns after test[1] at
+    # slow, which 200 ps logged as two steps, while steps come at least
+    # 1.8 ns apart (the shortest counter clock period of block/sta.tcl).
+    variable settle 600
 
     # Limits over the expected run
     variable time_share 2.0
@@ -177,6 +185,7 @@ proc cases::corner_cases {period} {
     variable events
     variable skews
     variable near
+    variable follow
     variable divide
     set fast [expr {$period / $faster}]
     set half [expr {$divide * $period / 2.0}]
@@ -200,6 +209,14 @@ proc cases::corner_cases {period} {
         calibrate equal pulse B]
     lappend list [dict create name clock_high_b period_a $period period_b $period mode normal events $events \
         calibrate equal pulse A]
+
+    # A grant that follows the one before as soon as ready lets it
+    # The event arrives late in the other ring's pulse, so that its request
+    # meets ready's rise and finds the chain cleared by the fast reset.
+    lappend list [dict create name follow_a period_a $period period_b $period mode normal events $events \
+        calibrate equal pulse B share $follow]
+    lappend list [dict create name follow_b period_a $period period_b $period mode normal events $events \
+        calibrate equal pulse A share $follow]
 
     # Starts with a tap edge in flight
     foreach mode {reset_in_flight enable_in_flight} {
@@ -290,8 +307,9 @@ proc cases::prepare {} {
 # Skew that puts one ring's event inside the other's counter clock pulse
 #
 # From the calibrating log: the first event of the granted ring, the
-# next counter clock pulse, and the middle of that pulse.
-proc cases::pulse_skew {log ring} {
+# next counter clock pulse, and the point at share of that pulse, the
+# middle unless given.
+proc cases::pulse_skew {log ring {share 0.5}} {
     lassign [steps::read_log $log] start records
     set event ""
     set rise ""
@@ -305,8 +323,8 @@ proc cases::pulse_skew {log ring} {
             }
             set rise [dict get $record time]
         } elseif {$rise ne "" && $kind eq "fall"} {
-            set middle [expr {([dict get $record time] + $rise) / 2.0 - $event}]
-            return [expr {$ring eq "A" ? $middle : -$middle}]
+            set inside [expr {$rise + $share * ([dict get $record time] - $rise) - $event}]
+            return [expr {$ring eq "A" ? $inside : -$inside}]
         }
     }
     error "$log has no counter clock pulse after an event of ring $ring"
@@ -460,7 +478,8 @@ proc cases::schedule {program} {
                     say "FAIL $corner/$name: $problem"
                     continue
                 }
-                if {[catch {pulse_skew [dict get $calibration $corner] [dict get $case pulse]} skew]} {
+                set share [expr {[dict exists $case share] ? [dict get $case share] : 0.5}]
+                if {[catch {pulse_skew [dict get $calibration $corner] [dict get $case pulse] $share} skew]} {
                     dict set verdicts $corner/$name [dict create case $case problem $skew summary ""]
                     say "FAIL $corner/$name: $skew"
                     continue

@@ -75,13 +75,14 @@ module puf_tracker (
 
   // Delay chain nets
   (* keep, dont_touch = "true" *) wire grant_any;
-  (* keep, dont_touch = "true" *) wire delay_1, delay_2, delay_3, delay_4;
+  (* keep, dont_touch = "true" *) wire grant_reset;
+  (* keep, dont_touch = "true" *) wire delay_1, delay_2, delay_3;
 
   // Prescaler nets
-  wire [3:0] prescaler_a_n;
-  wire [3:0] prescaler_b_n;
-  wire [2:0] prescaler_a;
-  wire [2:0] prescaler_b;
+  wire [2:0] prescaler_a_n;
+  wire [2:0] prescaler_b_n;
+  wire [1:0] prescaler_a;
+  wire [1:0] prescaler_b;
 
   // Rings
   puf_ring ring_a (.enable(enable), .tap(ring_a_tap));
@@ -91,19 +92,19 @@ module puf_tracker (
   assign run_n = rst_n & enable;
   assign run = ~run_n;
 
-  // Prescalers, ripple divide by 16
-  // Divide by 16. The handshake loop, which runs twice for two events at
-  // once, took 2.63 ns at typ and 4.18 ns at slow in STA, more than a
-  // quarter of 8 ring periods (2.11 ns and 3.45 ns).
+  // Prescalers, ripple divide by 8
+  // The handshake loop runs twice for two events at once, so it must fit
+  // a quarter of the prescaled period. With the fast-reset delay chain it
+  // took 2.270 ns at typ and 3.610 ns at slow in STA of the routed block
+  // that still divided by 16, within a quarter of 8 extracted ring periods
+  // (2.618 and 4.218 ns). block/sta.tcl fails when it no longer fits.
   (* keep, dont_touch = "true" *) `REGISTER prescale_a_0 (.D(prescaler_a_n[0]), .CLK(ring_a_tap), .RESET_B(run_n), .Q(prescaler_a[0]), .Q_N(prescaler_a_n[0]));
   (* keep, dont_touch = "true" *) `REGISTER prescale_a_1 (.D(prescaler_a_n[1]), .CLK(prescaler_a_n[0]), .RESET_B(run_n), .Q(prescaler_a[1]), .Q_N(prescaler_a_n[1]));
-  (* keep, dont_touch = "true" *) `REGISTER prescale_a_2 (.D(prescaler_a_n[2]), .CLK(prescaler_a_n[1]), .RESET_B(run_n), .Q(prescaler_a[2]), .Q_N(prescaler_a_n[2]));
-  (* keep, dont_touch = "true" *) `REGISTER prescale_a_3 (.D(prescaler_a_n[3]), .CLK(prescaler_a_n[2]), .RESET_B(run_n), .Q(prescaled_a), .Q_N(prescaler_a_n[3]));
+  (* keep, dont_touch = "true" *) `REGISTER prescale_a_2 (.D(prescaler_a_n[2]), .CLK(prescaler_a_n[1]), .RESET_B(run_n), .Q(prescaled_a), .Q_N(prescaler_a_n[2]));
 
   (* keep, dont_touch = "true" *) `REGISTER prescale_b_0 (.D(prescaler_b_n[0]), .CLK(ring_b_tap), .RESET_B(run_n), .Q(prescaler_b[0]), .Q_N(prescaler_b_n[0]));
   (* keep, dont_touch = "true" *) `REGISTER prescale_b_1 (.D(prescaler_b_n[1]), .CLK(prescaler_b_n[0]), .RESET_B(run_n), .Q(prescaler_b[1]), .Q_N(prescaler_b_n[1]));
-  (* keep, dont_touch = "true" *) `REGISTER prescale_b_2 (.D(prescaler_b_n[2]), .CLK(prescaler_b_n[1]), .RESET_B(run_n), .Q(prescaler_b[2]), .Q_N(prescaler_b_n[2]));
-  (* keep, dont_touch = "true" *) `REGISTER prescale_b_3 (.D(prescaler_b_n[3]), .CLK(prescaler_b_n[2]), .RESET_B(run_n), .Q(prescaled_b), .Q_N(prescaler_b_n[3]));
+  (* keep, dont_touch = "true" *) `REGISTER prescale_b_2 (.D(prescaler_b_n[2]), .CLK(prescaler_b_n[1]), .RESET_B(run_n), .Q(prescaled_b), .Q_N(prescaler_b_n[2]));
 
   // Request registers, cleared by their acknowledge
   (* keep, dont_touch = "true" *) sg13g2_tiehi request_tie_a (.L_HI(request_high_a));
@@ -128,17 +129,20 @@ module puf_tracker (
   (* keep, dont_touch = "true" *) sg13g2_a21oi_1 acknowledge_a (.A1(grant_a), .A2(counter_clock), .B1(run), .Y(request_reset_a_n));
   (* keep, dont_touch = "true" *) sg13g2_a21oi_1 acknowledge_b (.A1(grant_b), .A2(counter_clock), .B1(run), .Y(request_reset_b_n));
 
-  // Delay chain
-  // Sized by block/sta.tcl at the slow corner on the deepest counter path,
-  // grant_a through direction_buffer and a multiplexer to a register: 0.80 ns
-  // with setup against 1.11 ns of OR and chain, a margin of 0.31 ns (0.19 ns
-  // at typ). One delay cell less left 0.12 ns (0.07 ns at typ).
+  // Delay chain with a fast reset
+  // Each stage is the AND of the stage before and the OR of the grants, so
+  // the counter clock rises through every stage and falls one gate after
+  // the grants. Only the last stage takes the OR itself; the other stages
+  // clear from its buffer, which also starts the ripple. Sized by
+  // block/sta.tcl before layout as the fewest stages that leave the
+  // direction a stage's delay of setup margin at both corners: four leave
+  // 0.094 ns at typ and 0.154 ns at slow, three 0.011 and 0.020 ns.
   (* keep, dont_touch = "true" *) sg13g2_or2_1 grant_gate (.A(grant_a), .B(grant_b), .X(grant_any));
-  (* keep, dont_touch = "true" *) sg13g2_dlygate4sd1_1 chain_0 (.A(grant_any), .X(delay_1));
-  (* keep, dont_touch = "true" *) sg13g2_dlygate4sd1_1 chain_1 (.A(delay_1), .X(delay_2));
-  (* keep, dont_touch = "true" *) sg13g2_dlygate4sd1_1 chain_2 (.A(delay_2), .X(delay_3));
-  (* keep, dont_touch = "true" *) sg13g2_dlygate4sd1_1 chain_3 (.A(delay_3), .X(delay_4));
-  (* keep, dont_touch = "true" *) sg13g2_buf_4 chain_4 (.A(delay_4), .X(counter_clock));
+  (* keep, dont_touch = "true" *) sg13g2_buf_1 reset_buffer (.A(grant_any), .X(grant_reset));
+  (* keep, dont_touch = "true" *) sg13g2_and2_1 chain_0 (.A(grant_reset), .B(grant_reset), .X(delay_1));
+  (* keep, dont_touch = "true" *) sg13g2_and2_1 chain_1 (.A(delay_1), .B(grant_reset), .X(delay_2));
+  (* keep, dont_touch = "true" *) sg13g2_and2_1 chain_2 (.A(delay_2), .B(grant_reset), .X(delay_3));
+  (* keep, dont_touch = "true" *) sg13g2_and2_2 chain_3 (.A(delay_3), .B(grant_any), .X(counter_clock));
 
   // Counter
   // The direction enters last, as the select of one kit multiplexer in

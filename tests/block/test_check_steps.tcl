@@ -219,6 +219,22 @@ test::case "an unknown handshake net fails" {
     test::fails "net grant_a went unknown at 6955" {check unknown.out}
 }
 
+test::case "a counter clock fall before the first event fails" {
+    # The slow run of case equal on the netlist of commit b908f71, whose
+    # counter clock left its power-up X 148 ps after the release
+    test::fails "the counter clock fell at 2148 before the first event" {check early_fall.out}
+}
+
+test::case "a counter clock rise before the first event fails" {
+    set path [edited early_rise.out {after "release 2000 test=32 stable=32 response=0 decided=0" "clock rise 2100 grant=A"}]
+    test::fails "the counter clock rose at 2100 before the first event" {steps::check $path}
+}
+
+test::case "a counter clock fall just after the first event passes the early edge check" {
+    set path [edited late_fall.out {after "event A 6675" "clock fall 6675"}]
+    steps::check $path
+}
+
 test::case "a counter clock with both grants fails" {
     set path [edited both.out {replace "clock rise 8065 grant=A" "clock rise 8065 grant=both"}]
     test::fails "rose with grant=both" {steps::check $path}

@@ -39,7 +39,7 @@ proc netlist {{buffered 0}} {
     set text "module puf_tracker (enable);\n input enable;\n"
     append text " sg13g2_dfrbp_1 prescale_a_0 (.CLK(ring_a_tap), .D(n0), .Q(q0), .Q_N(n0), .RESET_B(run_n));\n"
     append text " sg13g2_dfrbp_1 prescale_a_1 (.CLK(n0), .D(n1), .Q(prescaled_a), .Q_N(n1), .RESET_B(run_n));\n"
-    append text " sg13g2_buf_4 chain_4 (.A(delay_4), .X(counter_clock));\n"
+    append text " sg13g2_and2_2 chain_3 (.A(delay_3), .B(grant_any), .X(counter_clock));\n"
     if {$buffered} {
         append text " sg13g2_buf_1 fanout1 (.A(counter_clock), .X(net1));\n"
     }
@@ -75,7 +75,7 @@ test::case "the routed block with a buffered probe fails before any run" {
     set root [stub_root cases_buffered [dict create build/block/puf_tracker.v [netlist] \
         build/block/6_final.v [netlist 1] build/block/routed/puf_tracker_typ.sdf "" \
         build/block/routed/puf_tracker_slow.sdf ""]]
-    test::fails "net counter_clock, which the bench probes, is on chain_4/X, fanout1/A" {run_main $root {--block routed}}
+    test::fails "net counter_clock, which the bench probes, is on chain_3/X, fanout1/A" {run_main $root {--block routed}}
     test::equal [file exists $root/build/block/routed/sim] 0
 }
 
@@ -156,7 +156,7 @@ test::case "probes on the same cell pins pass" {
 }
 
 test::case "a probe that the flow buffered fails" {
-    test::fails "is on chain_4/X, fanout1/A, not on _57_/CLK, chain_4/X" {
+    test::fails "is on chain_3/X, fanout1/A, not on _57_/CLK, chain_3/X" {
         cases::same_pins [netlist] [netlist 1] {counter_clock ring_a_tap}
     }
 }
@@ -164,6 +164,24 @@ test::case "a probe that the flow buffered fails" {
 test::case "a probe that the flow renamed fails" {
     test::fails "net prescaled_a, which the bench probes, is on no cell pin" {
         cases::same_pins [netlist] [string map {prescaled_a net9} [netlist]] {prescaled_a}
+    }
+}
+
+# Calibrated skews
+test::case "a clock_high case's event lands in the middle of the other ring's pulse" {
+    # Ring A's pulse 8065 to 9375 after its event at 6675, ring B's 12179 to 13579 after 10869
+    test::near [cases::pulse_skew [test::fixture good_equal.out] A] 2045.0 1e-9
+    test::near [cases::pulse_skew [test::fixture good_equal.out] B] -2010.0 1e-9
+}
+
+test::case "a follow case's event lands at nine tenths of the other ring's pulse" {
+    test::near [cases::pulse_skew [test::fixture good_equal.out] A $cases::follow] 2569.0 1e-9
+    test::near [cases::pulse_skew [test::fixture good_equal.out] B $cases::follow] -2570.0 1e-9
+}
+
+test::case "a log without a pulse after the ring's event fails" {
+    test::fails "has no counter clock pulse after an event of ring A" {
+        cases::pulse_skew [test::fixture empty_pulses.out] A
     }
 }
 

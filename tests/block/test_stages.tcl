@@ -155,6 +155,81 @@ test::case "a zero or negative period fails" {
     }
 }
 
+# Counter clock limits
+test::case "each corner reads its own counter clock limit, typical row first" {
+    test::equal [stage::rate_limit [test::fixture limits_typ_first.toml] typ] {counter_clock_typ 400}
+    test::equal [stage::rate_limit [test::fixture limits_typ_first.toml] slow] {counter_clock_slow 250}
+}
+
+test::case "each corner reads its own counter clock limit, slow row first" {
+    test::equal [stage::rate_limit [test::fixture limits_slow_first.toml] typ] {counter_clock_typ 401}
+    test::equal [stage::rate_limit [test::fixture limits_slow_first.toml] slow] {counter_clock_slow 250.5}
+}
+
+test::case "the project's limits give 400 MHz at typ and 250 MHz at slow" {
+    set limits [file join $test::root signoff sown_ring.limits.toml]
+    test::equal [stage::rate_limit $limits typ] {counter_clock_typ 400}
+    test::equal [stage::rate_limit $limits slow] {counter_clock_slow 250}
+}
+
+test::case "a corner without a counter clock row fails" {
+    test::fails "has 0 rows of handshake.rate_mhz for corner fast, not one" {
+        stage::rate_limit [test::fixture limits_typ_first.toml] fast
+    }
+}
+
+test::case "two counter clock rows for one corner fail" {
+    test::fails "has 2 rows of handshake.rate_mhz for corner typ, not one" {
+        stage::rate_limit [test::fixture limits_two_rows.toml] typ
+    }
+    test::equal [stage::rate_limit [test::fixture limits_two_rows.toml] slow] {counter_clock_both 250}
+}
+
+test::case "missing limits fail by their path" {
+    set path [test::scratch limits_missing.toml]
+    file delete $path
+    test::fails "cannot read the limits $path" {stage::rate_limit $path typ}
+}
+
+test::case "limits that are no TOML fail" {
+    test::fails "cannot read the limits [test::fixture limits_garbled.toml]" {
+        stage::rate_limit [test::fixture limits_garbled.toml] typ
+    }
+}
+
+test::case "a min that is text or in another unit fails" {
+    test::fails "row counter_clock_typ has no min above zero in MHz" {
+        stage::rate_limit [test::fixture limits_text_min.toml] typ
+    }
+    test::fails "row counter_clock_typ has no min above zero in MHz" {
+        stage::rate_limit [test::fixture limits_other_unit.toml] typ
+    }
+}
+
+# Rate against the bound
+test::case "a loop just short of the bound's time passes, one just over it fails" {
+    # 1.05 times 400 MHz is 420 MHz, a loop of 2.38095 ns
+    lassign [stage::rate_verdict 2.3805 400 1.05] rate bound met
+    test::near $rate 420.08 0.0001
+    test::near $bound 420.0 1e-9
+    test::equal $met 1
+    lassign [stage::rate_verdict 2.3815 400 1.05] rate bound met
+    test::near $rate 419.90 0.0001
+    test::equal $met 0
+}
+
+test::case "the slow corner's bound holds the same way" {
+    # 1.05 times 250 MHz is 262.5 MHz, a loop of 3.80952 ns
+    test::equal [lindex [stage::rate_verdict 3.8090 250 1.05] 2] 1
+    test::equal [lindex [stage::rate_verdict 3.8100 250 1.05] 2] 0
+}
+
+test::case "a loop of no time or no number fails" {
+    test::fails "loop time 0 is not a time above zero" {stage::rate_verdict 0 400 1.05}
+    test::fails "loop time nan is not a time above zero" {stage::rate_verdict nan 400 1.05}
+    test::fails "loop time  is not a time above zero" {stage::rate_verdict "" 400 1.05}
+}
+
 # Inputs of block/sta.tcl
 test::case "sta.tcl on the routed block without its SPEF fails, though the synthesised files are there" {
     set root [stub_root sta_spef {build/block/puf_tracker.v build/block/puf_tracker_typ.sdf build/block/6_final.v}]
@@ -202,6 +277,16 @@ test::case "sta.tcl with ring figures that lack the corner's period fails" {
     if {[string first "sta: [test::fixture figures_no_typ_period.txt] has no period_ns for corner typ" $output] < 0} {
         error "unexpected output: $output"
     }
+}
+
+test::case "sta.tcl without the specification limits fails before it writes" {
+    set root [stub_root sta_limits {build/block/puf_tracker.v}]
+    lassign [run_sta $root "" [test::fixture figures_good.txt]] status output
+    test::equal $status 2
+    if {[string first "sta: cannot read the limits signoff/sown_ring.limits.toml" $output] < 0} {
+        error "unexpected output: $output"
+    }
+    test::equal [file exists $root/build/block/puf_tracker_typ.sdf] 0
 }
 
 test::case "sta.tcl without STA_BLOCK times the synthesised netlist" {

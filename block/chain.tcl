@@ -9,23 +9,55 @@ proc chain_stages {} {
     return $stages
 }
 
-# Delay chain hops
-# The clock rises through the reset buffer and every stage, and falls
-# through the last stage's own OR input.
-proc chain_hops {transition} {
-    if {$transition eq "fall"} {
-        return [list [list [lindex [chain_stages] end] B X fall]]
+# Hops from the OR of the grants to a chain input pin
+# Walks back through cells of one input, the reset buffer or any delay
+# cell, to grant_any, and returns them in order, each as instance,
+# input, output and transition.
+proc feed_hops {pin transition} {
+    set hops {}
+    set net [get_nets -of_objects [get_pins $pin]]
+    while {[get_full_name $net] ne "grant_any"} {
+        set driver [get_pins -quiet -of_objects $net -filter "direction==output"]
+        if {[llength $driver] != 1} {
+            error "net [get_full_name $net] on the way to $pin has no single driver"
+        }
+        set cell [get_cells -of_objects $driver]
+        set inputs [get_pins -of_objects $cell -filter "direction==input"]
+        if {[llength $inputs] != 1 || [llength $hops] >= 16} {
+            error "$pin is fed from grant_any through [get_full_name $cell], not a cell of one input"
+        }
+        set hops [linsert $hops 0 [list [get_full_name $cell] [get_property $inputs lib_pin_name] \
+            [get_property $driver lib_pin_name] $transition]]
+        set net [get_nets -of_objects $inputs]
     }
-    return [concat [list [list reset_buffer A X rise]] [lmap instance [chain_stages] {list $instance A X rise}]]
+    return $hops
+}
+
+# Delay chain hops
+# The clock rises through the cells that feed the first stage and through
+# every stage, and falls through the last stage's own OR input.
+proc chain_hops {transition} {
+    set stages [chain_stages]
+    if {$transition eq "fall"} {
+        return [concat [feed_hops [lindex $stages end]/B fall] [list [list [lindex $stages end] B X fall]]]
+    }
+    return [concat [feed_hops [lindex $stages 0]/A rise] [lmap instance $stages {list $instance A X rise}]]
+}
+
+# Hops of a stage's clear, from the OR of the grants
+proc clear_hops {stage} {
+    return [concat [feed_hops $stage/B fall] [list [list $stage B X fall]]]
 }
 
 # Chain stages' reset arcs off
 # An AND stage rises on its last input and falls on its first, but OpenSTA
 # takes an early arrival from the earliest input and a late one from the
 # latest. With these arcs it reads the rise as one stage wherever the
-# early arrival counts, and the fall as the whole ripple. Disable them only after the SDF is written, which must
-# keep every arc for the gate-level simulation, and after the last sum
-# that reads an arc: a disabled arc that has not been read reads as zero.
+# early arrival counts, and the fall as the whole ripple. Disable them
+# only after the SDF is written, since STA writes a disabled arc as zero
+# delay and the gate-level runs need every arc, and after the sums that
+# read them, since a disabled arc whose delay was never calculated reads
+# as zero.
 proc disable_reset_arcs {stages} {
     foreach instance $stages {
         set_disable_timing -from B -to X [get_cells $instance]

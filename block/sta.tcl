@@ -260,6 +260,28 @@ set handle [open $sdf w]
 puts -nonewline $handle $text
 close $handle
 
+# Chain cleared before the next grant
+# A stage that is still high when the next grant reaches the OR cuts that
+# grant's rising delay short. The earliest next grant waits at its
+# request gate for ready, so it reaches the OR after the last stage's
+# fall, the ready gate and the request path. Both sums start at grant_a
+# falling and leave out the wires between their parts.
+note "\n== delay chain cleared before the next grant, arc by arc"
+set cleared 0.0
+foreach stage [lrange [chain_stages] 0 end-1] {
+    set cleared [expr {max($cleared, [hops_delay cleared max [concat {{grant_gate A X fall}} [clear_hops $stage]]])}]
+}
+set next_grants {}
+foreach ring {a b} {
+    set side [string toupper $ring]
+    lappend next_grants [expr {[hops_delay next_$ring min [concat {{grant_gate A X fall}} [chain_hops fall]]] \
+        + [hops_delay next_$ring min {{late_buffer A X fall} {ready_gate B Y rise}}] \
+        + [hops_delay next_$ring min [list [list admit_gate_$ring B X rise] [list request_gate_$ring B X rise] \
+            [list arbiter REQ_$side GNT_$side rise] [list grant_gate $side X rise]]]}]
+}
+set next_grant [tcl::mathfunc::min {*}$next_grants]
+set clear_margin [expr {$next_grant - $cleared}]
+
 # Reset arcs of every stage but the last off
 disable_reset_arcs [lrange [chain_stages] 0 end-1]
 
@@ -330,6 +352,15 @@ keep_report "setup of the direction" {
     report_checks -path_delay max -rise_from [get_pins arbiter/GNT_A] -to [counter_data_pins] -format full_clock_expanded -fields {slew cap fanout}
 }
 
+# Setup of the direction with derated delays
+# Slow the data path and speed the clock path by the derate, as local
+# variation between the direction's cells and the chain's may.
+set derate 0.05
+set_timing_derate -early [expr {1.0 - $derate}]
+set_timing_derate -late [expr {1.0 + $derate}]
+set setup_derated [worst_slack -path_delay max -rise_from [get_pins arbiter/GNT_A] -to [counter_data_pins]]
+unset_timing_derate
+
 # Counter state at the shortest counter clock period
 set state [worst_slack -path_delay max -from [get_pins -of_objects [counter_registers] -filter "direction==output"] -to [counter_data_pins]]
 keep_report "counter state at the shortest counter clock period" {
@@ -366,6 +397,10 @@ figure ring_ghz $ring_ghz
 figure ring_period_ns $ring_period
 figure prescaler_ratio $ratio
 figure setup_margin_ns $setup
+figure setup_margin_derated_ns $setup_derated
+figure chain_cleared_ns $cleared
+figure next_grant_ns $next_grant
+figure chain_clear_margin_ns $clear_margin
 figure hold_margin_ns $hold
 figure counter_hold_margin_ns $counter_hold
 figure loop_ns $loop
@@ -389,7 +424,7 @@ if {!$rate_met} {
 if {$loop > $budget} {
     say [format "loop over budget at %s: %.3f ns against %.3f ns, a quarter of the prescaled period" $corner $loop $budget]
 }
-foreach {name value} [list setup_margin $setup hold_margin $hold counter_hold_margin $counter_hold state_margin $state \
+foreach {name value} [list setup_margin $setup setup_margin_derated $setup_derated chain_clear_margin $clear_margin hold_margin $hold counter_hold_margin $counter_hold state_margin $state \
         loop_slack [expr {$budget - $loop}]] {
     if {$value < 0} {
         lappend failures $name

@@ -49,11 +49,12 @@ namespace eval cases {
     variable follow 0.9
 
     # Outputs are read once quiet this long, in ps
-    # Keep it above the skew between the output bits and below the gap
-    # between steps: on the routed block of the divide by 8, test[2] ran
-    # through one more flow buffer and settled 0.41 ns after test[1] at
-    # slow, which 200 ps logged as two steps, while steps come at least
-    # 1.8 ns apart (the shortest counter clock period of block/sta.tcl).
+    # Keep it above the skew between the output bits, and with the outputs'
+    # lag behind the clock, up to 0.86 ns, below the shortest counter clock
+    # period of block/sta.tcl, 1.8 ns. On the routed block of the divide
+    # by 8, test[2] ran through one more flow buffer and settled 0.41 ns
+    # after test[1] at slow, which 200 ps logged as two steps. Too long a
+    # wait merges two steps into one of 2, which fails.
     variable settle 600
 
     # Limits over the expected run
@@ -291,8 +292,13 @@ proc cases::prepare {} {
         char::write_text [file join $work $corner.sdf] [icarus::sdf $text $units]
         set zero [icarus::zero_arcs $text]
         say "$corner: SDF [dict get $sdf $corner] in each cell's time unit, conditional paths merged"
+
+        # Fail on an arc that STA disabled before it wrote the SDF
+        # block/sta.tcl disables the delay chain's reset arcs, whose fall
+        # the gate-level runs need, only after it writes the SDF.
         if {[llength $zero] > 0} {
-            say "$corner: WARNING [llength $zero] arcs have zero delay in the SDF, which STA writes for an arc it disabled: [join $zero {, }]"
+            error "$corner: [llength $zero] arcs have zero delay in [dict get $sdf $corner], as STA writes an arc\
+                it disabled: [join $zero {, }]"
         }
     }
     set program [file join $work puf_tracker_bench.vvp]

@@ -95,9 +95,8 @@ module puf_tracker (
   // Prescalers, ripple divide by 8
   // The handshake loop runs twice for two events at once, so it must fit
   // a quarter of the prescaled period. With the fast-reset delay chain it
-  // took 2.270 ns at typ and 3.610 ns at slow in STA of the routed block
-  // that still divided by 16, within a quarter of 8 extracted ring periods
-  // (2.618 and 4.218 ns). block/sta.tcl fails when it no longer fits.
+  // fits a quarter of 8 extracted ring periods at both corners, and
+  // block/sta.tcl fails when it no longer does (doc/tracker.rst).
   (* keep, dont_touch = "true" *) `REGISTER prescale_a_0 (.D(prescaler_a_n[0]), .CLK(ring_a_tap), .RESET_B(run_n), .Q(prescaler_a[0]), .Q_N(prescaler_a_n[0]));
   (* keep, dont_touch = "true" *) `REGISTER prescale_a_1 (.D(prescaler_a_n[1]), .CLK(prescaler_a_n[0]), .RESET_B(run_n), .Q(prescaler_a[1]), .Q_N(prescaler_a_n[1]));
   (* keep, dont_touch = "true" *) `REGISTER prescale_a_2 (.D(prescaler_a_n[2]), .CLK(prescaler_a_n[1]), .RESET_B(run_n), .Q(prescaled_a), .Q_N(prescaler_a_n[2]));

@@ -54,6 +54,13 @@ proc chain_figures {name disable} {
     return $figures
 }
 
+# Fail unless two times in ns lie within a span of each other
+proc within {got wanted span} {
+    if {abs($got - $wanted) > $span} {
+        error "got $got ns, wanted $wanted ns within $span ns"
+    }
+}
+
 # Hops
 test::case "the chain rises through the reset buffer and every stage and falls through the last stage's OR input" {
     set script [test::write [test::scratch chain hops.tcl] [join [list \
@@ -85,13 +92,33 @@ test::case "a netlist without chain stages fails" {
     }
 }
 
+test::case "a stage fed through a cell of two inputs fails" {
+    set netlist [string map {
+        "sg13g2_buf_1 reset_buffer (.A(grant_any), .X(grant_reset));"
+        "sg13g2_and2_1 reset_buffer (.A(grant_any), .B(grant_b), .X(grant_reset));"
+    } [test::text [test::fixture chain.v]]]
+    set path [test::write [test::scratch chain two_inputs.v] $netlist]
+    set script [test::write [test::scratch chain two_inputs.tcl] [join [list \
+        [list source [file join $test::root block chain.tcl]] \
+        [list read_liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib] \
+        [list read_verilog $path] \
+        [list link_design chain_case] \
+        {puts "rise [chain_hops rise]"}] \n]\n]
+    if {![catch {exec sta -no_init -no_splash -exit $script 2>@1} output]} {
+        error "sta went on: $output"
+    }
+    if {[string first "chain_0/A is fed from grant_any through reset_buffer, not a cell of one input" $output] < 0} {
+        error "unexpected output: $output"
+    }
+}
+
 # Capture clock
 test::case "with every stage's reset arc off, the register's clock rises through the ripple, early and late" {
     set figures [chain_figures all all]
     puts "block: ripple [dict get $figures rise_hops] ns, early [dict get $figures early] ns, late [dict get $figures late] ns"
-    # Allow for the early arcs' smaller slews
-    test::near [dict get $figures early] [dict get $figures rise_hops] 0.1
-    test::near [dict get $figures late] [dict get $figures rise_hops] 0.1
+    # Allow 0.03 ns for the early arcs' smaller slews, under half a stage
+    within [dict get $figures early] [dict get $figures rise_hops] 0.03
+    within [dict get $figures late] [dict get $figures rise_hops] 0.03
 }
 
 test::case "with the last stage's reset arc on, the early clock takes one stage, a third of the ripple or less" {
@@ -100,7 +127,7 @@ test::case "with the last stage's reset arc on, the early clock takes one stage,
     if {[dict get $figures early] > [dict get $figures rise_hops] / 3.0} {
         error "early clock [dict get $figures early] ns, not one stage of a [dict get $figures rise_hops] ns ripple"
     }
-    test::near [dict get $figures late] [dict get $figures rise_hops] 0.1
+    within [dict get $figures late] [dict get $figures rise_hops] 0.03
 }
 
 test::case "the fall through the last stage's OR input takes under half the rise" {

@@ -62,6 +62,14 @@ The measurement gates nothing.
      - 27 min 28 s
      - 47 min 57 s
      - SIGNOFF OPEN, through pending rows only
+   * - 0fdcfdb
+     - the delay chain with a fast reset and the divide by 8, the
+       chain's timing, clear margin and derated setup in block/sta.tcl,
+       the follow cases (64 gate-level cases a netlist), and the tests of
+       the chain and of three handshake faults
+     - 25 min 46 s
+     - 43 min 51 s
+     - SIGNOFF OPEN, through pending rows only
 
 In the run of b07d36f the characteriser took about 48 s of the wall time. Each
 corner ran its two arcs as two ngspice processes at once, and the
@@ -105,3 +113,10 @@ with a tap load in the cut takes about 3 minutes of CPU time. The test
 with a wire beside ring B's tap in the layout, added after this run,
 took 2 min 42 s of CPU time outside CI. Other work ran on the machine
 during this run, so its wall time is an upper bound.
+
+In the run of 0fdcfdb the flow of ``make block`` took 85 s of wall time
+on two cores, 49 s of it in detailed routing in four passes, against
+256 s and six passes for the block of 2c9a116. The test of the three
+handshake faults took about 5 s of wall time outside CI, as each case
+runs a few dozen events. Other work ran on the machine's other cores
+during this run.

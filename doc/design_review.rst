@@ -501,7 +501,9 @@ netlist.
        corner; doc/tracker.rst
      - covered. On the routed block of commit c491ae6 the loop is
        2.750 ns at typ and 4.386 ns at slow, inside the budget
-       (doc/tracker.rst)
+       (doc/tracker.rst). The fast reset of L1 brought the loop within
+       a quarter of 8 ring periods, and the prescalers divide by 8
+       from commit 0fdcfdb
    * - B2
      - high
      - OpenSTA breaks each combinational loop of the block at an arc of
@@ -706,9 +708,10 @@ ring_cut.tcl and ring_sim.tcl) and redrawing the templates.
        and the loop budget read the period from ``make block-rings``.
      - ``make block-rings`` reports each ring against the bench, with
        the goal of 0.85
-     - not met. The rings run 0.822 times the bench at typ and 0.818
-       at slow, listed as known misses in block/ring_sim.tcl. A chain
-       node still carries 1.54 fF and the tap 5.98 fF (doc/tracker.rst)
+     - not met. The rings run 0.821 times the bench at typ and 0.818
+       at slow at commit 0fdcfdb, listed as known misses in
+       block/ring_sim.tcl. A chain node still carries 1.54 fF and the
+       tap 5.96 to 5.99 fF (doc/tracker.rst)
    * - X1
      - high
      - Magic's extresist moves each coupling capacitor of a net onto
@@ -880,5 +883,285 @@ repository.
      - doc/tracker.rst gave a predicted offset from a run before the
        last change of the cut.
      - The figures are taken again from one run and name it.
+     - doc/tracker.rst
+     - covered now
+
+Findings of the fast-reset delay chain
+--------------------------------------
+
+L1 to L5 came from the third review of the plan, in which one reviewer
+traced the changed loop in OpenSTA on a copy of the block. The others
+came from building the chain, timing it and simulating the block with
+it. The figures of the status column are those of doc/tracker.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 22 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - L1
+     - high
+     - The routed handshake loop was 2.750 ns at typ and 4.386 ns at
+       slow on the block of commit c491ae6, 364 and 228 MHz against
+       the counter clock limits of 400 and 250 MHz. About 0.97 and
+       1.53 ns of it was the fall of counter_clock through the delay
+       cells, which only the rise needs.
+     - The delay chain has a fast reset. Each stage is an AND of the
+       stage before and the OR of the grants, so counter_clock falls
+       one gate after the grants.
+     - block/sta.tcl on the routed block; the handshake bench
+     - covered by STA. The routed loop is 2.295 ns at typ and
+       3.651 ns at slow, 435.8 and 273.9 MHz. The
+       handshake bench waits for sr_dffr_1
+   * - L2
+     - high
+     - OpenSTA times an AND's rise from its earliest input, so the
+       chain read as one stage on the rise and as the whole ripple on
+       the fall.
+     - block/sta.tcl disables the arcs from the reset inputs of every
+       stage but the last once the SDF is written.
+     - block/sta.tcl; tests/block/test_chain.tcl
+     - covered now, with L6
+   * - L3
+     - high
+     - Eight to ten stages of about 80 ps were planned, but a stage
+       rises in 0.075 ns at typ and 0.121 ns at slow, and an OR that
+       drives every reset input slows the loop beyond the buffer chain.
+     - About six stages, and only the last takes the OR directly. The
+       others clear from a buffer of it.
+     - block/sta.tcl on both netlists
+     - covered now. Four AND stages after the buffer are the fewest
+       that leave the direction a stage's delay of setup margin at
+       both corners, 0.094 ns at typ and 0.154 ns at slow
+       before layout
+   * - L4
+     - high
+     - A margin of 1.25 times the limits in STA cannot be met, since a
+       fall of no delay still leaves a loop of about 1.2 times the
+       limits.
+     - STA holds the routed loop to 1.05 times the limits, and the
+       extracted handshake bench judges the limits themselves.
+     - block/sta.tcl fails under 1.05 times the limit read from
+       signoff/sown_ring.limits.toml; tests/block/test_stages.tcl
+       with loops just past the bound and the corners in both orders
+     - covered now. The routed block reaches 1.09 times the
+       limit at typ and 1.10 at slow
+   * - L5
+     - low
+     - The event-path table said three flip-flops dividing by 8, while
+       the loop did not fit a quarter of 8 ring periods.
+     - The table said divide by 16, and divide by 8 only once a
+       measured loop fits.
+     - doc/tracker.rst
+     - covered now. With the fast reset the loop fits, and the
+       prescalers divide by 8
+   * - L6
+     - high
+     - With the reset arcs of every stage but the last disabled, the
+       register's early clock still ran through the last stage's OR
+       input, one stage instead of the ripple. The setup margin of the
+       direction read -0.205 ns at typ on the synthesised netlist of a
+       five-stage variant, not committed, whose margin through the
+       ripple was 0.177 ns.
+     - block/sta.tcl disables the last stage's reset arc as well, once
+       the loop and period sums have read it. The sums take the fall
+       through that arc by name.
+     - tests/block/test_chain.tcl: with every reset arc off the early
+       and late clocks follow the ripple, with the last one on the
+       early clock takes one stage
+     - covered now
+   * - L7
+     - medium
+     - OpenSTA writes a disabled arc into the SDF as zero delay, and
+       reads a disabled arc whose delay it never calculated as zero. An
+       SDF written after the disables would run the chain's clear in no
+       time at gate level.
+     - block/sta.tcl writes the SDF first, takes every sum before it
+       disables the arcs that the sum reads, and a sum fails on an arc
+       of zero delay. block/bench/run_cases.tcl fails on any arc of zero
+       delay in an SDF, where it warned before.
+     - tests/block/test_handshake_faults.tcl with chain_1's reset arc
+       at zero in a copy of the SDF
+     - covered now (D4)
+   * - L8
+     - low
+     - In the slow gate-level runs of commit b908f71, counter_clock fell
+       148 ps after the release, before any event. It was the
+       power-up X leaving counter_clock through the four delay cells
+       after the bench had started watching, not an edge.
+     - The checker fails on any counter clock edge before the first
+       event, and the bench on any handshake net still unknown at the
+       release. The fast reset clears counter_clock one gate after the
+       grants, at 1368 ps in the same printout on the four-stage chain.
+     - tests/block/test_check_steps.tcl with the slow log of b908f71
+     - covered now
+   * - L9
+     - low
+     - Splitting the direction's 14 multiplexer selects over two
+       sg13g2_buf_4, or one sg13g2_buf_8, loads grant_a, which
+       sr_arbiter_1 drives and which lies twice in the loop. At the
+       same sizing rule the loop gained at most 0.009 ns at typ and
+       0.022 ns at slow before layout.
+     - None now. The direction keeps one sg13g2_buf_4. A buffer after
+       each of the arbiter's filters, as the arbiter's next
+       personalisation may add, would take the load off the latch.
+     - block/sta.tcl on variants of the RTL, not kept
+     - open, a small gain
+   * - L10
+     - medium
+     - On the routed block of the divide by 8, test[2] passes one more
+       buffer that the flow added and settles 0.41 ns after test[1] at
+       slow. The bench, which logged the outputs once quiet for 200 ps,
+       logged one up step as a step of -3 and then +4, and four slow
+       cases failed.
+     - The bench waits 600 ps, above the skew of the outputs and below
+       the shortest counter clock period of 1.8 ns.
+     - ``make block-sim`` on the routed block
+     - covered now
+   * - L11
+     - medium
+     - The routed block of the divide by 8 runs ring A -0.0406%
+       against ring B at typ, where the block of commit 2c9a116 ran
+       -0.0011%. run_n runs on Metal3 along the whole of ring A's halo,
+       0.31 um below it and 1.15 um above it, and couples 0.063 fF
+       over ring A's chain nodes, which ring B's do not see.
+     - None now, since the offset is within the 0.1% limit. A routing
+       blockage on each side of both halos, or a wider halo, would keep
+       such a net off one ring only (F2).
+     - ``make block-rings``, which fails above 0.1%
+     - open, within the limit
+   * - L12
+     - low
+     - The two faulty copies of the netlist that showed that the cases
+       catch the faults of the second review had been run outside the
+       repository.
+     - tests/faults holds them as patches of the synthesised netlist,
+       each beginning with lines saying it is a deliberate test bug.
+     - tests/block/test_handshake_faults.tcl runs two cases at both
+       corners on each patched copy, and each must fail
+     - covered now
+
+Review of the fast-reset delay chain
+------------------------------------
+
+One reviewer who saw the plan, this change and the build timed the
+chain in OpenSTA and ran the gate-level cases on copies outside the
+repository, among them a copy of the routed slow SDF whose chain resets
+fell 2.5 ns late.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 22 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - D1
+     - medium
+     - Nothing checked that every stage is low before the next grant.
+       The follow cases meet the same timing as the clock_high cases,
+       since the waiting request meets ready's rise in both, and with
+       the resets 2.5 ns late only the cases of a ring A grant after a
+       ring B grant failed. A ring B step cannot show a stage left
+       high, as the direction is low already.
+     - block/sta.tcl sums each stage's clear through the cells that
+       feed its reset input, and the earliest next grant through the
+       last stage's fall, the ready gate and the request path, and
+       fails when the clear comes later. The follow cases stay, and the
+       fault patch chain_late_clear.patch puts four delay cells in the
+       resets.
+     - tests/block/test_handshake_faults.tcl: block/sta.tcl fails on
+       the clear margin and follow_a on a wrong test, at both corners
+     - covered now
+   * - D2
+     - medium
+     - Four stages leave the direction 0.132 ns of setup margin
+       at typ and 0.211 ns at slow on the routed block. In a run on
+       a copy of it, delays derated by 10%, the data late and the clock
+       early, left 0.018 and 0.032 ns, and less than none before
+       layout. The rate bound
+       leaves about one stage of loop at typ.
+     - block/sta.tcl also reports the setup margin with a 5% derate and
+       fails below zero.
+     - block/sta.tcl on both netlists
+     - covered by the runs. No test puts the derated margin just past
+       zero
+   * - D3
+     - medium
+     - The divide by 8 holds only while the rings stay below
+       0.871 GHz at typ and 0.548 GHz at slow, 14% and 16%
+       above the block's. The bench's ring, 0.93 and 0.58 GHz, would
+       not fit. Two events at once also meet the arbiter's contested
+       resolution, up to 518 ps at slow (A1), in place of its plain
+       arc.
+     - doc/tracker.rst gives the break-even frequencies, and block/sta.tcl
+       fails when the loop outgrows its budget, upon which the
+       prescalers return to divide by 16. The pair of loops with the
+       contested resolution still fits half the prescaled period.
+     - block/sta.tcl; ``make block-rings``
+     - open, watched by block/sta.tcl
+   * - D4
+     - low
+     - The first account of L7 said that the sums would read zero in
+       block/sta.tcl. There the SDF has calculated every delay before
+       the disables, and a disabled arc keeps its delay. The hazard is
+       an SDF written after them.
+     - The comment in block/chain.tcl and row L7 say so, and
+       run_cases.tcl fails on an arc of zero delay.
+     - as L7
+     - covered now
+   * - D5
+     - low
+     - tests/block/test_chain.tcl allowed 0.1 ns between the early
+       clock and the ripple, more than one stage of its netlist
+       (0.07 ns), so a clock that skipped a stage would have passed.
+     - The test allows 0.03 ns, and a stage fed through a cell of two
+       inputs fails in block/chain.tcl.
+     - tests/block/test_chain.tcl
+     - covered now
+   * - D6
+     - low
+     - block/sta.tcl's sums count no wire where no timing edge joins two
+       hops, so a buffer that the flow put between two hops would drop
+       out of the loop. Each part of the loop also starts afresh, which
+       leaves out four wires, about 0.015 ns on the routed block.
+     - None yet. run_cases.tcl fails when a probed net of the routed
+       block is not on the synthesised netlist's pins, counter_clock
+       and both grants among them.
+     - none yet
+     - open
+   * - D7
+     - low
+     - The settle time of 600 ps was argued against the gap between
+       steps alone. It is the settle time plus the outputs' lag behind
+       the clock that must stay under the shortest counter clock
+       period. At typ before layout the lag reached 0.86 ns against
+       1.80 ns, which leaves 0.34 ns.
+     - The comment in run_cases.tcl and doc/tracker.rst say so. A wait
+       too long merges two steps into one of 2, which fails, so it
+       cannot hide a fault.
+     - ``make block-sim``
+     - covered now
+   * - D8
+     - low
+     - tests/block/test_handshake_faults.tcl runs no control case on the
+       unpatched netlist, and patches the synthesised netlist only.
+     - ``make block-sim`` runs every case on both unpatched netlists
+       before the tests. No fault runs on the routed netlist.
+     - ``make block-sim``
+     - open for the routed netlist
+   * - D9
+     - low
+     - The RTL comment justified the divide by 8 with the loop of the
+       routed block that still divided by 16.
+     - The comment points to doc/tracker.rst, which gives both runs.
      - doc/tracker.rst
      - covered now

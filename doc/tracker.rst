@@ -62,8 +62,8 @@ sr_dffr_1 exists, you swap them all by changing that one line.
      - count
      - clock
      - reset
-   * - prescale_a_0 to 3, prescale_b_0 to 3
-     - 8
+   * - prescale_a_0 to 2, prescale_b_0 to 2
+     - 6
      - the ring's tap, then each stage's Q_N
      - run reset
    * - request_register_a, request_register_b
@@ -97,8 +97,8 @@ Event path
      - stage 0 has EN on enable through the buffer and the others EN
        tied high, so one edge circulates
    * - prescalers
-     - 4 registers each
-     - ripple divide by 16, the first stage clocked by the ring's tap
+     - 3 registers each
+     - ripple divide by 8, the first stage clocked by the ring's tap
    * - request registers
      - 1 register each
      - D tied high, clocked by the prescaler, reset by the acknowledge
@@ -114,9 +114,9 @@ Event path
      - sr_arbiter_1
      - serialises the two request streams
    * - delay chain
-     - sg13g2_or2_1, four sg13g2_dlygate4sd1_1, sg13g2_buf_4
-     - makes counter_clock from the OR of the grants, later than the
-       direction
+     - sg13g2_or2_1, sg13g2_buf_1, three sg13g2_and2_1, sg13g2_and2_2
+     - makes counter_clock from the OR of the grants, rising later than
+       the direction and falling one gate after the grants
    * - acknowledges
      - sg13g2_a21oi_1 each
      - reset the granted request register on that grant's own clock
@@ -137,6 +137,35 @@ therefore gives one step.
 The direction, grant_a through sg13g2_buf_4, enters the counter last, as
 the select of one multiplexer in front of each register. The delay chain
 brings counter_clock after it with a margin at both corners.
+
+The delay chain has a fast reset. Each stage, chain_0 to chain_3, is an
+AND of the stage before and the OR of the grants, so a rising grant
+ripples through every stage and a falling one clears them all at once.
+Only the last stage, chain_3, takes the OR itself, grant_any, and drives
+counter_clock. The other stages clear from reset_buffer, a buffer of the
+OR that also starts the ripple, since they have until the next grant to
+clear. counter_clock therefore falls one gate after the grants, and a
+grant that follows at once finds every stage low and meets the full
+rising delay again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - rises
+     - falls
+   * - grant_any
+     - with the first grant
+     - with the last grant
+   * - grant_reset
+     - one buffer after grant_any
+     - one buffer after grant_any
+   * - delay_1 to delay_3
+     - one stage after the net before
+     - one gate after grant_reset
+   * - counter_clock
+     - one stage after delay_3
+     - one gate after grant_any
 
 Routed block
 ------------
@@ -311,32 +340,32 @@ with each other. A halo is a box grown square, so a shape off a
 piece's corner counts up to 2.8 um away. The supply shapes are compared
 within the box halos only (design review X5).
 
-.. list-table:: Routed block of ``make block`` at commit 2c9a116
+.. list-table:: Routed block of ``make block`` at commit 0fdcfdb
    :header-rows: 1
 
    * - figure
      - value
    * - instances, with fill
-     - 3027
+     - 3059
    * - instances without fill
-     - 149
+     - 147
    * - standard cell area
-     - 2641.77 um2
+     - 2509.32 um2
    * - core utilisation
-     - 19.26%
+     - 18.29%
    * - routed signal wire, Metal2, Metal3, Metal4
-     - 3146 um, 1385 um, 1741 um, 18 um
+     - 3334 um, 1575 um, 1719 um, 39 um
    * - vias of the routed signal wire
-     - 688
+     - 679
    * - detailed router's violations
      - 0
    * - flow wall time
-     - 256 s on two cores in CI, 219 s of it in detailed routing in six
+     - 85 s on two cores in CI, 49 s of it in detailed routing in four
        passes
    * - template check
      - pass, 22 cell pairs and 17 net pairs compared
    * - signoff's routed check
-     - pass, DRC clean and 1662 devices matched in LVS, in the
+     - pass, DRC clean and 1586 devices matched in LVS, in the
        signoff run of the CI run of this commit
 
 The wire length and vias are those that the detailed router drew. They
@@ -392,38 +421,38 @@ own gate overlap estimate unless a device says pre_layout=0, which the
 cut adds. Resistors under 1 Ohm are shorted, which keeps a ring's run
 near 30 s at typ.
 
-.. list-table:: Figures of ``make block-rings`` at commit 2c9a116
+.. list-table:: Figures of ``make block-rings`` at commit 0fdcfdb
    :header-rows: 1
 
    * - figure
      - typ
      - slow
    * - ring A
-     - 0.7638 GHz
-     - 0.4741 GHz
+     - 0.7634 GHz
+     - 0.4739 GHz
    * - ring B
-     - 0.7638 GHz
+     - 0.7637 GHz
      - 0.4741 GHz
    * - offset of ring A against ring B (limit 0.1%)
-     - -0.0011%
-     - -0.0011%
+     - -0.0406%
+     - -0.0415%
    * - the bench's ring, 15 extracted stages without wiring
      - 0.9297 GHz
      - 0.5795 GHz
    * - slower ring against the bench (goal 0.85)
-     - 0.822
+     - 0.821
      - 0.818
    * - ring period for the gate-level cases and the loop budget
      - 1.309 ns
      - 2.109 ns
    * - sensitivity of ring A's period to a chain node, node_7
-     - 14.48 ps/fF
+     - 14.49 ps/fF
      -
    * - sensitivity of ring A's period to the tap
-     - 12.71 ps/fF
+     - 12.73 ps/fF
      -
    * - offset predicted from the capacitance table
-     - -0.0015%
+     - -0.0385%
      -
 
 The offset is checked once more by a second method: the capacitance
@@ -434,12 +463,11 @@ On the block of commit 11cb8ee the two gave +0.137% and +0.140% at typ
 (design review E1). tests/rings/test_ring_fault.tcl loads ring B's tap
 with 0.2 fF in a copy of block/ring_cut.tcl (tests/faults/
 ring_tap_load.patch), and the offset check must fail there with both
-methods agreeing. In the same run it failed at +0.1937%, predicted
-+0.1925%. tests/rings/test_ring_layout_fault.tcl, added after that
-run, draws a 2 um Metal4 wire 0.30 um beside ring B's tap on a copy of
-the routed GDS and runs the extraction, the cut and the simulation on
-it. On the same block it failed at +0.2697%, predicted +0.2685%, in a
-run outside CI.
+methods agreeing. In the same run it failed at +0.1539%, predicted
++0.1557%. tests/rings/test_ring_layout_fault.tcl draws a 2 um
+Metal4 wire 0.30 um beside ring B's tap on a copy of the routed GDS and
+runs the extraction, the cut and the simulation on it. In the same run
+it failed at +0.2301%, predicted +0.2320%.
 
 .. list-table:: Capacitance on each ring net in fF, capacitance.txt of the same run
    :header-rows: 1
@@ -448,32 +476,38 @@ run outside CI.
      - ring A
      - ring B
    * - node_0
-     - 1.6125
+     - 1.6179
      - 1.6125
    * - node_1
-     - 1.5472
-     - 1.5472
+     - 1.5516
+     - 1.5473
    * - node_2 to node_11
-     - 1.5396 to 1.5458
+     - 1.5434 to 1.5495
      - 1.5396 to 1.5457
    * - node_12
-     - 1.5495
+     - 1.5538
      - 1.5494
    * - node_13
-     - 1.5638
+     - 1.5683
      - 1.5626
    * - tap
-     - 5.9843
-     - 5.9844
+     - 5.9571
+     - 5.9882
    * - enable_high
-     - 12.0693
+     - 11.7862
      - 12.0841
    * - enable_stage
-     - 1.9228
-     - 1.9236
+     - 1.9218
+     - 1.9730
+
+Every chain node of ring A carries about 0.004 fF more than ring B's.
+The net run_n runs on Metal3 along the whole of ring A's halo, 0.31 um
+below it and 1.15 um above it, which ring B's halo does not see, and
+couples 0.063 fF over ring A's chain nodes. This sets the offset of
+-0.0406% at typ, within the limit (design review L11).
 
 A chain node carries 1.54 fF, of which 1.06 fF lies in the two cells
-that the node joins, and the tap 5.98 fF. The rings therefore run at
+that the node joins, and the tap 5.96 to 5.99 fF. The rings therefore run at
 0.82 times the bench, under the goal of 0.85, which block/ring_sim.tcl
 lists as a known miss at both corners (design review E2). Runs by hand
 on copies of ring_a.spice, once, show where the remaining time goes at
@@ -510,76 +544,73 @@ bench. A listed miss carries a floor of 0.81, under which the run fails.
 Timing
 ------
 
-block/sta.tcl runs OpenSTA on the synthesised netlist at each corner.
-OpenSTA breaks each combinational loop of the block at a point of its
-own choosing and gives it no delay, so the script cuts the loops itself
-at load pins and keeps each cut pin's load on its net. The loop time is
-the sum of the arc delays around the handshake for ring A, the slower
-of the two.
+block/sta.tcl runs OpenSTA on the synthesised netlist at each corner,
+and on the routed block with ``STA_BLOCK=routed``. OpenSTA breaks each
+combinational loop of the block at a point of its own choosing and
+gives it no delay, so the script cuts the loops itself at load pins and
+keeps each cut pin's load on its net. The loop time is the sum of the
+arc delays around the handshake for ring A, the slower of the two.
 
-.. list-table:: Figures of ``make block-netlist`` at commit 2c9a116
+The routed run reads build/block/6_final.v and the parasitics that
+OpenRCX wrote for it, build/block/6_final.spef, and writes its SDF and
+reports into build/block/routed. The SPEF holds one RC corner, which
+both corners read. It has no parasitics for the 34 ring nets, which are
+special nets drawn by the templates, so those nets carry their pin loads
+only (design review P6).
+
+OpenSTA takes an early arrival from a gate's earliest input and a late
+arrival from its latest, while an AND stage of the delay chain rises on
+its last input and falls on its first. So the script times the chain in
+this order.
+
+.. list-table::
    :header-rows: 1
 
-   * - figure (ns)
-     - typ
-     - slow
-   * - setup margin of the direction at counter_clock
-     - 0.189
-     - 0.310
-   * - hold margin of the direction
-     - 0.666
-     - 1.055
-   * - request register clock to output
-     - 0.199
-     - 0.313
-   * - request to counter_clock rising
-     - 0.969
-     - 1.542
-   * - acknowledge to the register's output falling
-     - 0.360
-     - 0.573
-   * - grant falling to counter_clock falling
-     - 0.967
-     - 1.534
-   * - counter_clock falling to ready rising
-     - 0.137
-     - 0.216
-   * - handshake loop
-     - 2.631
-     - 4.179
-   * - ring period of the extracted block, the faster ring's, from
-       ``make block-rings``
-     - 1.309
-     - 2.109
-   * - ring period from the Liberty arcs in STA, for comparison
-     - 1.089
-     - 1.786
-   * - prescaled period, 16 extracted ring periods
-     - 20.949
-     - 33.747
-   * - loop budget, a quarter of it
-     - 5.237
-     - 8.437
+   * - step
+     - arcs from B to X of the chain stages
+     - what it reads
+   * - SDF for the gate-level cases
+     - all on
+     - every arc, for Icarus
+   * - chain cleared before the next grant
+     - all on
+     - arcs by name: each stage's clear through the cells that feed its
+       reset input, against the earliest next grant
+   * - loop and shortest counter clock period
+     - off on chain_0 to chain_2
+     - arcs by name: the rise through reset_buffer and each stage's A,
+       the fall through chain_3's B alone
+   * - setup of the direction, also with a 5% derate, and counter state
+     - off on every stage
+     - counter_clock rising through the ripple, early and late
+   * - hold of the direction
+     - off on every stage
+     - the same
 
-The loop runs twice for two events at once, and each ring's next event
-must find its register free, so the loop must take at most a quarter of
-the prescaled period. block/sta.tcl takes the ring period from the
-extraction of the routed block, build/block/rings/figures.txt, and
-fails when it cannot read it. A divide by 8 leaves 2.618 ns at typ and
-4.218 ns at slow, less than the loop at typ and less than the routed
-loop at slow. The prescalers therefore divide by 16, which leaves
-2.607 ns at typ and 4.258 ns at slow before layout. block/sta.tcl fails
-when the loop exceeds the budget.
+OpenSTA writes a disabled arc into the SDF as zero delay, so the SDF
+comes first, and block/bench/run_cases.tcl fails on any arc of zero
+delay in an SDF. A disabled arc whose delay was never calculated reads
+as zero, so each sum reads its arcs before they are disabled, and a sum
+fails on an arc of zero delay. With chain_3's B arc left on, the early
+rise of counter_clock takes that one stage. On the synthesised netlist
+of a five-stage chain, a variant that was not committed, the setup
+margin then read -0.205 ns at typ against 0.177 ns through the ripple
+(design review L6). tests/block/test_chain.tcl runs the same
+steps on a small netlist of the chain.
 
-block/sta.tcl times the routed block too, with ``STA_BLOCK=routed``. It
-reads build/block/6_final.v and the parasitics that OpenRCX wrote for
-it, build/block/6_final.spef, and writes its SDF and reports into
-build/block/routed. The SPEF holds one RC corner, which both corners
-read. It has no parasitics for the 34 ring nets, which are special nets
-drawn by the templates, so those nets carry their pin loads only
-(design review P6).
+A stage that is still high when the next grant reaches the OR cuts that
+grant's rising delay short, and counter_clock can then rise before the
+direction has settled. The earliest next grant waits at its request gate
+for ready, so block/sta.tcl sums the last stage's fall, the ready gate
+and the request path to the OR, against each stage's clear, and fails
+when a stage clears later.
 
-.. list-table:: Figures of block/sta.tcl before layout and on the routed block, at commit 2c9a116
+The chain has four AND stages, the fewest that leave the direction a
+stage's delay of setup margin at both corners before layout, 0.075 ns
+at typ and 0.121 ns at slow. A three-stage variant, not committed, left
+0.011 and 0.020 ns.
+
+.. list-table:: Figures of block/sta.tcl before layout and on the routed block, at commit 0fdcfdb
    :header-rows: 1
 
    * - figure (ns)
@@ -588,35 +619,118 @@ drawn by the templates, so those nets carry their pin loads only
      - slow before layout
      - slow routed
    * - setup margin of the direction at counter_clock
-     - 0.189
-     - 0.194
-     - 0.310
-     - 0.318
+     - 0.094
+     - 0.132
+     - 0.154
+     - 0.211
+   * - the same, with delays derated by 5%
+     - 0.044
+     - 0.075
+     - 0.076
+     - 0.121
+   * - chain cleared before the next grant, margin
+     - 0.509
+     - 0.584
+     - 0.807
+     - 0.941
    * - hold margin of the direction
-     - 0.666
-     - 0.724
-     - 1.055
-     - 1.153
+     - 0.670
+     - 0.726
+     - 1.056
+     - 1.149
+   * - request register clock to output
+     - 0.199
+     - 0.201
+     - 0.313
+     - 0.317
+   * - request to counter_clock rising
+     - 0.885
+     - 0.979
+     - 1.398
+     - 1.552
+   * - acknowledge to the register's output falling
+     - 0.379
+     - 0.402
+     - 0.605
+     - 0.647
+   * - request falling to counter_clock falling
+     - 0.485
+     - 0.539
+     - 0.761
+     - 0.857
+   * - counter_clock falling to ready rising
+     - 0.155
+     - 0.174
+     - 0.245
+     - 0.278
    * - handshake loop
-     - 2.631
-     - 2.804
-     - 4.179
-     - 4.471
-   * - loop budget
-     - 5.237
-     - 5.237
-     - 8.437
-     - 8.437
-   * - loop slack
-     - 2.607
-     - 2.433
-     - 4.258
-     - 3.966
+     - 2.103
+     - 2.295
+     - 3.321
+     - 3.651
+   * - loop budget, a quarter of 8 extracted ring periods
+     - 2.619
+     - 2.619
+     - 4.218
+     - 4.218
 
-The routed loop is 0.054 ns longer at typ and 0.085 ns at slow than on
-the block of commit c491ae6 (2.750 and 4.386 ns), whose templates had
-no blockage around the tap's stretch to the prescaler. The cause of the
-difference was not traced net by net.
+.. list-table:: One over the loop against the counter clock limits, at commit 0fdcfdb
+   :header-rows: 1
+
+   * - figure (MHz)
+     - typ before layout
+     - typ routed
+     - slow before layout
+     - slow routed
+   * - one over the loop
+     - 475.5
+     - 435.8
+     - 301.1
+     - 273.9
+   * - limit of signoff/sown_ring.limits.toml
+     - 400
+     - 400
+     - 250
+     - 250
+   * - bound of block/sta.tcl, 1.05 times the limit
+     - 420.0
+     - 420.0
+     - 262.5
+     - 262.5
+
+block/sta.tcl prints one over the loop beside the limit of its corner,
+which it reads from signoff/sown_ring.limits.toml, and fails under the
+bound. The extracted handshake bench, which comes with sr_dffr_1, judges
+the limits themselves. The routed loop is 0.509 ns shorter at typ and
+0.820 ns at slow than on the routed block of commit 2c9a116, which had
+four delay cells and a buffer. Most of that is the fall of
+counter_clock, which took 0.967 and 1.534 ns before layout there and
+takes 0.485 and 0.761 ns here.
+
+The loop runs twice for two events at once, and each ring's next event
+must find its register free, so the loop must take at most a quarter of
+the prescaled period. block/sta.tcl takes the ring period from the
+extraction of the routed block, build/block/rings/figures.txt, fails
+when it cannot read it, and fails when the loop exceeds the budget. The
+routed loop of the block that still divided by 16, with the new chain,
+was 2.270 ns at typ and 3.610 ns at slow, within a quarter of 8 ring
+periods, 2.618 and 4.218 ns. That build was not committed. The
+prescalers therefore divide by 8, which doubles the rate at which the
+tracker reaches a decision, and the routed block of the divide by 8
+confirms it in the table above. The loop fits while the rings run below
+0.871 GHz at typ and 0.548 GHz at slow, 14% and 16% above the
+block's rings. Faster rings, such as the bench's 0.93 and 0.58 GHz,
+would make block/sta.tcl fail, and the prescalers would return to
+divide by 16. Two events at once pass the arbiter's contested
+resolution, up to 518 ps at slow against 0.313 ns of its plain arc in
+the loop, and the pair of loops still fits half the prescaled period,
+7.507 ns against 8.437 ns at slow (design review D3).
+
+The direction's path was not shortened. Splitting its 14 multiplexer
+selects over two sg13g2_buf_4, or one sg13g2_buf_8, shortened it but
+loaded grant_a, which sr_arbiter_1 drives and which lies twice in the
+loop. At the same sizing rule the loop gained at most 0.009 ns at typ
+and 0.022 ns at slow before layout (design review L9).
 
 Gate-level test
 ---------------
@@ -654,8 +768,17 @@ rings' cells follow it.
      - equal, B 2 ps after or before A
      - both requests at the arbiter almost at once
    * - clock_high_a, clock_high_b
-     - equal, one ring's event inside the other's counter clock pulse
+     - equal, one ring's event in the middle of the other's counter
+       clock pulse
      - a request that arrives while the clock is high waits for ready
+   * - follow_a, follow_b
+     - equal, one ring's event at nine tenths of the other's counter
+       clock pulse
+     - a grant that follows the one before as soon as ready lets it
+       finds every stage of the delay chain cleared. The waiting request
+       meets ready's rise as in the clock_high cases, and only follow_a
+       can show a stage left high, as the direction is low for a ring B
+       step
    * - reset_in_flight, enable_in_flight
      - A 1% faster, the run reset released 20 ps before a tap edge
      - the first events after a reset
@@ -667,10 +790,22 @@ The checker fails on a lost step, an extra step, a step other than +1
 or -1, a test value other than 32 plus the up steps less the down
 steps, a wrong stable, response or decided, a missing wrap in a run of
 unequal rates, a counter clock without a step, a grant that falls while
-its request is still high, an unknown value, and a missing, cut or
-garbled log. tests/block holds a log for each of these faults.
+its request is still high, a counter clock edge before the first event,
+an unknown value, and a missing, cut or garbled log. The bench logs as
+unknown any handshake net that is still X at the release, so a reset
+that has not settled by then fails too. tests/block holds a log for
+each of these faults.
 
-.. list-table:: Results of ``make block-sim`` at commit 2c9a116
+The bench logs test, stable, response and decided once they have been
+quiet for 600 ps. On the routed block, test[2] passes one more buffer
+that the flow added and settles 0.41 ns after test[1] at slow, so a
+shorter wait logs one step as two. The wait and the outputs' lag behind
+the clock must stay under the shortest counter clock period of
+block/sta.tcl, or two steps merge into one of 2, which fails. In the runs
+of commit 0fdcfdb the lag reached 0.86 ns against a period of 1.80 ns at
+typ before layout and 1.10 ns against 3.18 ns at slow after it.
+
+.. list-table:: Results of ``make block-sim`` at commit 0fdcfdb
    :header-rows: 1
 
    * - cases
@@ -679,20 +814,20 @@ garbled log. tests/block holds a log for each of these faults.
      - routed, typ
      - routed, slow
    * - a_faster, b_faster
-     - pass, 12868 steps each
      - pass, 12866 steps each
-     - pass, 12868 steps each
+     - pass, 12866 steps each
+     - pass, 12866 steps each
      - pass, 12866 steps each
    * - reset_in_flight, enable_in_flight
      - pass, 12866 steps each
      - pass, 12864 steps each
-     - pass, 12868 steps each
-     - pass, 12866 steps each
-   * - equal, skew_0.1 to skew_2.0, near and clock_high cases
+     - pass, 12864 steps each
+     - pass, 12864 steps each
+   * - equal, skew_0.1 to skew_2.0, near, clock_high and follow cases
      - pass, 48 steps each
      - pass, 48 steps each
-     - pass
-     - pass
+     - pass, 48 steps each
+     - pass, 48 steps each
    * - skew_0.0
      - miss
      - miss
@@ -726,9 +861,62 @@ acknowledge would always clear its register in simulation. The bench
 therefore logs a grant that falls while its request is still high, and
 the checker fails on it.
 
-Two faulty copies of the netlist, outside the repository, showed that
-the cases catch the faults of the second review. With the ready gate
-removed, 55 of 60 cases failed, with steps lost at skews up to 1.5 ns
-at typ and 2.0 ns at slow. With the granted request no longer held at
-the arbiter, 58 of 60 failed on a grant that fell while its request was
-high.
+tests/block/test_handshake_faults.tcl shows that the cases catch the
+faults of the second review and a stage of the delay chain left high.
+It applies each patch below to a copy of the synthesised netlist and
+runs the cases named at both corners on it, and each run must fail in
+the checker for the reason given. The first two run with the netlist's
+own SDF. For the third, block/sta.tcl times the copy and writes its SDF,
+and must fail on the chain's clear margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - patch in tests/faults
+     - fault
+     - cases
+     - failure
+   * - handshake_no_ready.patch
+     - admit gates pass a request whatever ready says
+     - skew_0.5, near_b_later
+     - lost step
+   * - handshake_request_not_held.patch
+     - admit gates drop a granted request when the clock rises
+     - equal, skew_0.5
+     - short acknowledge
+   * - chain_late_clear.patch
+     - four delay cells in the reset of chain_0 to chain_2
+     - follow_a
+     - wrong test
+
+Over all cases at both corners on the netlist of commit 0fdcfdb, the two
+skew_0.0 cases aside, 47 of 62 failed with the ready gate removed and
+all 62 with the granted request no longer held. The same
+test fails an SDF whose chain_1 reset arc it sets to zero before any
+case runs.
+
+In the slow runs of commit b908f71, counter_clock fell once 148 ps
+after the release, before any event::
+
+    release 2000 test=32 stable=32 response=0 decided=0
+    clock fall 2148
+    event A 18852
+
+It was the model's X resolving, not an edge. The block powers up with
+every net at X, and the run reset clears the request registers at
+once. The 0 then has to pass the request gates, the arbiter, the OR and
+the four delay cells, which at slow took until 2148 ps, after the bench
+had started watching at 2000 ps. Icarus on the synthesised netlist of
+b908f71 at slow, case equal, with the handshake nets printed from time
+zero, showed counter_clock at X until that time and never at 1::
+
+    1108 counter_clock=x delay_4=x grant_any=0 grant_a=0 request_a=0 request_reset_a_n=0
+    1988 counter_clock=x delay_4=0 grant_any=0 grant_a=0 request_a=0 request_reset_a_n=0
+    2148 counter_clock=0 delay_4=0 grant_any=0 grant_a=0 request_a=0 request_reset_a_n=0
+
+With the fast reset, counter_clock follows grant_any down one gate
+later, at 1368 ps in the same printout on the synthesised netlist of the
+four-stage chain. The checker now fails on any counter
+clock edge before the first event, and the bench on any handshake net
+still unknown at the release. tests/cases/block/early_fall.out is the
+log of that slow run, which the checker now fails.

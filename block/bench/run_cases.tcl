@@ -50,11 +50,12 @@ namespace eval cases {
 
     # Outputs are read once quiet this long, in ps
     # Keep it above the skew between the output bits, and with the outputs'
-    # lag behind the clock, up to 0.86 ns, below the shortest counter clock
-    # period of block/sta.tcl, 1.8 ns. On the routed block of the divide
-    # by 8, test[2] ran through one more flow buffer and settled 0.41 ns
-    # after test[1] at slow, which 200 ps logged as two steps. Too long a
-    # wait merges two steps into one of 2, which fails.
+    # lag behind the clock below the shortest counter clock period of
+    # block/sta.tcl. The tightest is typ before layout, a lag of up to
+    # 0.86 ns against 1.8 ns. On the routed block of the divide by 8,
+    # test[2] ran through one more flow buffer and settled 0.41 ns after
+    # test[1] at slow, which 200 ps logged as two steps. Too long a wait
+    # merges two steps into one of 2, which fails.
     variable settle 600
 
     # Limits over the expected run

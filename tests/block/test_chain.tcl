@@ -61,16 +61,25 @@ proc within {got wanted span} {
     }
 }
 
-# Hops
-test::case "the chain rises through the reset buffer and every stage and falls through the last stage's OR input" {
-    set script [test::write [test::scratch chain hops.tcl] [join [list \
+# Exit status and output of sta printing the chain's hops of a netlist
+proc hops_of {name netlist top transitions} {
+    set lines [list \
         [list source [file join $test::root block chain.tcl]] \
         [list read_liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib] \
-        [list read_verilog [test::fixture chain.v]] \
-        [list link_design chain_case] \
-        {puts "rise [chain_hops rise]"} \
-        {puts "fall [chain_hops fall]"}] \n]\n]
-    set output [exec sta -no_init -no_splash -exit $script 2>@1]
+        [list read_verilog $netlist] \
+        [list link_design $top]]
+    foreach transition $transitions {
+        lappend lines "puts \"$transition \[chain_hops $transition\]\""
+    }
+    set script [test::write [test::scratch chain $name.tcl] "[join $lines \n]\n"]
+    set status [catch {exec sta -no_init -no_splash -exit $script 2>@1} output]
+    return [list $status $output]
+}
+
+# Hops
+test::case "the chain rises through the reset buffer and every stage and falls through the last stage's OR input" {
+    lassign [hops_of hops [test::fixture chain.v] chain_case {rise fall}] status output
+    test::equal $status 0
     if {[string first "rise {reset_buffer A X rise} {chain_0 A X rise} {chain_1 A X rise} {chain_2 A X rise} {chain_3 A X rise}" $output] < 0
             || [string first "fall {chain_3 B X fall}" $output] < 0} {
         error "unexpected hops: $output"
@@ -78,15 +87,8 @@ test::case "the chain rises through the reset buffer and every stage and falls t
 }
 
 test::case "a netlist without chain stages fails" {
-    set script [test::write [test::scratch chain none.tcl] [join [list \
-        [list source [file join $test::root block chain.tcl]] \
-        [list read_liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib] \
-        [list read_verilog [test::fixture two_loops.v]] \
-        [list link_design two_loops] \
-        {puts "rise [chain_hops rise]"}] \n]\n]
-    if {![catch {exec sta -no_init -no_splash -exit $script 2>@1} output]} {
-        error "sta went on: $output"
-    }
+    lassign [hops_of none [test::fixture two_loops.v] two_loops rise] status output
+    test::equal $status 1
     if {[string first "the netlist has no delay chain stages chain_*" $output] < 0} {
         error "unexpected output: $output"
     }
@@ -98,15 +100,8 @@ test::case "a stage fed through a cell of two inputs fails" {
         "sg13g2_and2_1 reset_buffer (.A(grant_any), .B(grant_b), .X(grant_reset));"
     } [test::text [test::fixture chain.v]]]
     set path [test::write [test::scratch chain two_inputs.v] $netlist]
-    set script [test::write [test::scratch chain two_inputs.tcl] [join [list \
-        [list source [file join $test::root block chain.tcl]] \
-        [list read_liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib] \
-        [list read_verilog $path] \
-        [list link_design chain_case] \
-        {puts "rise [chain_hops rise]"}] \n]\n]
-    if {![catch {exec sta -no_init -no_splash -exit $script 2>@1} output]} {
-        error "sta went on: $output"
-    }
+    lassign [hops_of two_inputs $path chain_case rise] status output
+    test::equal $status 1
     if {[string first "chain_0/A is fed from grant_any through reset_buffer, not a cell of one input" $output] < 0} {
         error "unexpected output: $output"
     }

@@ -23,8 +23,11 @@ proc feed_hops {pin transition} {
         }
         set cell [get_cells -of_objects $driver]
         set inputs [get_pins -of_objects $cell -filter "direction==input"]
-        if {[llength $inputs] != 1 || [llength $hops] >= 16} {
+        if {[llength $inputs] != 1} {
             error "$pin is fed from grant_any through [get_full_name $cell], not a cell of one input"
+        }
+        if {[llength $hops] >= 16} {
+            error "$pin is 16 cells or more from grant_any, or on a loop"
         }
         set hops [linsert $hops 0 [list [get_full_name $cell] [get_property $inputs lib_pin_name] \
             [get_property $driver lib_pin_name] $transition]]

@@ -7,8 +7,9 @@
 # than +1 or -1 modulo 64, a wrong test, stable, response or decided,
 # a run of unequal rates whose test never wrapped, a grant that ended
 # before its request register cleared, a counter clock edge before the
-# first event, and a missing, cut, empty or garbled log. Steps pair with events by counts, since the arbiter may
-# serve pending events in either order.
+# first event, and a missing, cut, empty or garbled log. Steps pair with
+# events by counts, since the arbiter may serve pending events in either
+# order.
 
 namespace eval steps {
     variable modulus 64

@@ -130,13 +130,18 @@ module puf_tracker_bench;
     end
   endtask
 
-  always @(dut.prescaled_a) if ($isunknown(dut.prescaled_a)) unknown("prescaled_a");
-  always @(dut.prescaled_b) if ($isunknown(dut.prescaled_b)) unknown("prescaled_b");
-  always @(dut.request_a) if ($isunknown(dut.request_a)) unknown("request_a");
-  always @(dut.request_b) if ($isunknown(dut.request_b)) unknown("request_b");
-  always @(dut.grant_a) if ($isunknown(dut.grant_a)) unknown("grant_a");
-  always @(dut.grant_b) if ($isunknown(dut.grant_b)) unknown("grant_b");
-  always @(dut.counter_clock) if ($isunknown(dut.counter_clock)) unknown("counter_clock");
+  task automatic unknown_nets;
+    if ($isunknown(dut.prescaled_a)) unknown("prescaled_a");
+    if ($isunknown(dut.prescaled_b)) unknown("prescaled_b");
+    if ($isunknown(dut.request_a)) unknown("request_a");
+    if ($isunknown(dut.request_b)) unknown("request_b");
+    if ($isunknown(dut.grant_a)) unknown("grant_a");
+    if ($isunknown(dut.grant_b)) unknown("grant_b");
+    if ($isunknown(dut.counter_clock)) unknown("counter_clock");
+  endtask
+
+  always @(dut.prescaled_a or dut.prescaled_b or dut.request_a or dut.request_b
+           or dut.grant_a or dut.grant_b or dut.counter_clock) unknown_nets;
 
   // Outputs, logged once quiet for the settle time
   wire [13:0] outputs = {test, stable, response, decided};
@@ -172,13 +177,7 @@ module puf_tracker_bench;
     watching = 1'b1;
 
     // Fail on a handshake net that the reset has not settled
-    if ($isunknown(dut.prescaled_a)) unknown("prescaled_a");
-    if ($isunknown(dut.prescaled_b)) unknown("prescaled_b");
-    if ($isunknown(dut.request_a)) unknown("request_a");
-    if ($isunknown(dut.request_b)) unknown("request_b");
-    if ($isunknown(dut.grant_a)) unknown("grant_a");
-    if ($isunknown(dut.grant_b)) unknown("grant_b");
-    if ($isunknown(dut.counter_clock)) unknown("counter_clock");
+    unknown_nets;
 
     if (start_mode == "enable_in_flight") enable = 1'b1;
     else rst_n = 1'b1;

@@ -3,16 +3,18 @@
 # Usage: tclsh benches/arbiter_check.tcl [RUN_LOG HEADER NETLIST WORK]
 #
 # Runs after each run of the arbiter bench. Reads the bench's balance
-# skew and resolution time, simulates sr_arbiter_1 once more, 1 ps past
-# the balance, in a deck built otherwise than the bench's (PULSE
-# requests with the skew in their delays, Gear integration, a trig and
-# targ measure), and exits 1 when the two resolution times differ by
-# more than 10% of the bench's. Without arguments it reads
-# SIGNOFF_DIR/run.log, includes SIGNOFF_HEADER and SIGNOFF_NETLIST, and
-# works in SIGNOFF_DIR/check. signoff writes SIGNOFF_HEADER for a bench's
-# command but not for its post, so where that file is missing the header
-# is the opening lines of the bench's run deck, SIGNOFF_DIR/run.sp, which
-# are the same: models, seed, temperature and vdd.
+# skew and resolution time of sr_arbiter_1, offset_ps and resolve_ps,
+# not the kit arbiter's kit_offset_ps and kit_resolve_ps, simulates
+# sr_arbiter_1 once more, 1 ps past the balance, in a deck built
+# otherwise than the bench's (PULSE requests with the skew in their
+# delays, Gear integration, a trig and targ measure), and exits 1 when
+# the two resolution times differ by more than 10% of the bench's.
+# Without arguments it reads SIGNOFF_DIR/run.log, includes
+# SIGNOFF_HEADER and SIGNOFF_NETLIST, and works in SIGNOFF_DIR/check.
+# signoff writes SIGNOFF_HEADER for a bench's command but not for its
+# post, so where that file is missing the header is the opening lines of
+# the bench's run deck, SIGNOFF_DIR/run.sp, which are the same: models,
+# seed, temperature and vdd.
 
 set arbiter_folder [file dirname [file normalize [info script]]]
 foreach part {files measures} {
@@ -131,6 +133,8 @@ proc arbiter::agrees {bench check} {
 proc arbiter::main {log header netlist work} {
     variable tolerance
     variable past_balance
+
+    # Library lines only, not kit_*
     set offset [char::printed_figure $log offset_ps]
     set bench [char::printed_figure $log resolve_ps]
     if {$bench <= 0} {

@@ -3,9 +3,10 @@
 # Usage: tclsh tests/benches/test_arbiter.tcl, from the repository's root
 #
 # Runs benches/arbiter.sp on fake arbiters, behavioural subcircuits whose
-# balance skew is a parameter, in run folders laid out as signoff lays
-# them out, and tests the bench's post script benches/arbiter_check.tcl
-# on logs made here and on those runs.
+# balance skew is a parameter, beside a kit arbiter of fake kit cells, in
+# run folders laid out as signoff lays them out, and tests the bench's
+# post script benches/arbiter_check.tcl on logs made here and on those
+# runs.
 
 source [file join [file dirname [info script]] .. harness.tcl]
 source [file join [file dirname [info script]] .. .. benches arbiter_check.tcl]
@@ -14,6 +15,7 @@ test::setup arbiter
 set bench benches/arbiter.sp
 set filtered [test::fixture fake_arbiter.spice]
 set inverters [test::fixture fake_arbiter_inverters.spice]
+set kit_cells [test::fixture fake_kit_cells.spice]
 
 # Width of the bisection's final interval, in ps
 set interval [expr {200.0 / 2 ** 16}]
@@ -27,10 +29,11 @@ proc header_text {balance} {
 #
 # As signoff's: run.sp holds a title, the header, the cells as
 # cells.spice, then the bench without its title line; ngspice writes
-# run.log, which must report no error. header.spice holds the header
-# alone, for the post script.
+# run.log, which must report no error. cells.spice holds the fake and
+# the fake kit cells. header.spice holds the header alone, for the post
+# script.
 proc bench_run {name fake balance} {
-    global bench runs
+    global bench runs kit_cells
     if {[info exists runs($name)]} {
         return $runs($name)
     }
@@ -39,7 +42,7 @@ proc bench_run {name fake balance} {
     set header [header_text $balance]
     set body [join [lrange [split [test::text $bench] \n] 1 end] \n]
     test::write [file join $folder header.spice] $header
-    test::write [file join $folder cells.spice] [test::text $fake]
+    test::write [file join $folder cells.spice] "[test::text $fake]\n[test::text $kit_cells]"
     test::write [file join $folder run.sp] "* run at tt, 1.2 V, 25 C, fake balance $balance ps\n$header.include cells.spice\n$body"
     set here [pwd]
     cd $folder
@@ -116,8 +119,35 @@ test::case "a fake balanced at -20 ps is found within the final interval" {
 
 test::case "each figure is printed once" {
     set text [test::text [file join [bench_run plus_20 $filtered 20] run.log]]
-    foreach name {offset_ps resolve_ps overlap_mv} {
+    foreach name {offset_ps resolve_ps overlap_mv kit_offset_ps kit_resolve_ps kit_overlap_mv} {
         test::equal [llength [regexp -all -line -inline "^$name\\s*=" $text]] 1
+    }
+}
+
+# Kit arbiter, symmetric in the fake kit cells
+test::case "the kit arbiter has its own bisection, balanced at zero" {
+    set folder [bench_run plus_20 $filtered 20]
+    set kit [figure $folder kit_offset_ps]
+    if {abs($kit) > $interval} {
+        error "kit balance $kit ps, wanted within $interval ps of zero"
+    }
+    test::near [figure $folder offset_ps] 20.0 [expr {$interval / 20.0}]
+}
+
+test::case "the kit arbiter resolves, and its grants overlap well above 100 mV" {
+    set folder [bench_run plus_20 $filtered 20]
+    if {[figure $folder kit_resolve_ps] <= 0} {
+        error "kit resolution [figure $folder kit_resolve_ps] ps, not positive"
+    }
+    if {[figure $folder kit_overlap_mv] < 300} {
+        error "kit overlap [figure $folder kit_overlap_mv] mV, wanted above 300 mV"
+    }
+}
+
+test::case "the kit arbiter gives its figures when the fake's crossing is out of the window" {
+    set folder [bench_run plus_100_5 $filtered 100.5]
+    foreach name {kit_offset_ps kit_resolve_ps kit_overlap_mv} {
+        figure $folder $name
     }
 }
 
@@ -247,6 +277,20 @@ test::case "a second deck 9.9% below the bench passes" {
 
 test::case "a second deck 10.1% below the bench fails" {
     test::equal [bound 0.899] 1
+}
+
+# Post script: the library's lines, not the kit's, on either side
+test::case "the script reads the library's balance and resolution, not the kit's" {
+    global filtered
+    set folder [bench_run plus_20 $filtered 20]
+    set header [file join $folder header.spice]
+    set check [arbiter::simulate [arbiter::deck $header $filtered 21.0] [test::scratch second]]
+    set kit [format "kit_offset_ps = 0.0\nkit_resolve_ps = %.10e\n" [expr {3 * $check}]]
+    set ours [format "offset_ps = 20.0\nresolve_ps = %.10e\n" $check]
+    foreach {name text} [list kit_first $kit$ours kit_last $ours$kit] {
+        set log [bench_log with_kit_$name.log $text]
+        test::equal [arbiter::main $log $header $filtered [test::scratch with_kit_$name]] 0
+    }
 }
 
 # Post script on the bench's runs of the fake

@@ -321,8 +321,8 @@ fit four tiles, the fastest gave 442 ps at slow, still over the limit
 (design review A1). signoff/pending keeps the row open with the
 figure.
 
-The nearest kit arrangement, two sg13g2_nand2_1, takes 14.5 um2 but has
-no filter, so its grants can rise together while it is undecided.
+The nearest kit arbiter has no filter, so its grants rise together
+while it is undecided; see Against the kit arbiter below.
 
 The bench figures come from the signoff run in CI at commit b3b49a3
 (spec/arbiter), and the Liberty figures from the committed Liberty of
@@ -333,6 +333,76 @@ To see the decision against skew, run ``make doc``. It bisects the
 balance skew, simulates the extracted cell at skews from 0.001 ps to
 30 ps on each side of it, fits the time constant, and draws
 build/doc/arbiter_sweep_typ.svg and build/doc/arbiter_sweep_slow.svg.
+
+Against the kit arbiter
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit has no arbiter. The nearest one of its cells is two
+cross-coupled sg13g2_nand2_1, each with its request on B and the other
+latch output on A, the input next to Y, and an sg13g2_inv_1 from each
+latch output to its grant. It has no filter, so while its latch is
+undecided both grants rise part way: at the balance the lower grant
+reaches 213 mV at typ and 210 mV at slow, over twice the limit of
+100 mV. Its latch nodes carry only the inverters' gates, so it resolves
+faster than sr_arbiter_1, within the 400 ps limit at both corners, and
+it takes less area.
+
+.. list-table:: sr_arbiter_1 and the kit arbiter
+   :header-rows: 1
+
+   * - figure
+     - sr_arbiter_1, typ
+     - kit arbiter, typ
+     - sr_arbiter_1, slow
+     - kit arbiter, slow
+     - limit
+     - source
+   * - area (um2)
+     - 29.03
+     - 25.40
+     - 29.03
+     - 25.40
+     - at most 29.04
+     - Liberty
+   * - offset, the balance skew (ps)
+     - -0.032
+     - 0.0015
+     - -0.041
+     - 0.0015
+     - -5 to 5
+     - arbiter bench
+   * - resolution at 1 ps past the balance (ps)
+     - 280
+     - 182
+     - 518, missed
+     - 347
+     - at most 400
+     - arbiter bench
+   * - highest level of the lower grant at the balance (mV)
+     - 5.0
+     - 213
+     - 6.5
+     - 210
+     - at most 100
+     - arbiter bench
+
+The arbiter bench runs the kit arbiter on its own pair of requests, the
+same ramps as those of sr_arbiter_1, with 5 fF on each grant and its
+own bisection of the balance skew, and measures it as it measures
+sr_arbiter_1. Each arbiter's requests stay low while the other is
+searched. The bench prints the kit's figures as kit_offset_ps,
+kit_resolve_ps and kit_overlap_mv, which no specification row judges,
+and the limits apply to sr_arbiter_1 alone. Its two sides are alike, so
+it balances at zero within the final bisection interval of 3 fs. The
+kit arbiter's area is that of two sg13g2_nand2_1 (7.26 um2 each) and
+two sg13g2_inv_1 (5.44 um2 each) in the kit's Liberty, which its LEF
+sizes give too, with no wiring between them.
+
+The kit arbiter's figures come from signoff sim at commit 0463756, not
+the CI run, on the extracted netlists of sg13g2_nand2_1 and
+sg13g2_inv_1 (signoff extract, with RC). The sr_arbiter_1 columns
+repeat the figures above, from the CI run at commit b3b49a3; the run at
+0463756 gave the same to the digits shown.
 
 How the figures are made
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -359,10 +429,13 @@ How the figures are made
        faster
    * - benches/arbiter.sp
      - one sr_arbiter_1, requests as 30 ps ramps with REQ_B later by
-       the skew, 5 fF on each grant
-     - balance skew by 16 bisection steps between -100 ps and 100 ps,
-       then the resolution 1 ps past it and the lower grant's peak at
-       it
+       the skew, 5 fF on each grant; beside it the kit arbiter, two
+       sg13g2_nand2_1 and two sg13g2_inv_1, on its own requests of the
+       same shape, each pair low while the other arbiter is searched
+     - for each arbiter, balance skew by 16 bisection steps between
+       -100 ps and 100 ps, then the resolution 1 ps past it and the
+       lower grant's peak at it; the kit's as kit_offset_ps,
+       kit_resolve_ps and kit_overlap_mv
 
 The ring and pair benches limit the time step to 5 ps. In runs of the
 ring deck at typ outside signoff, a 1 ps limit raised the frequency by
@@ -371,7 +444,8 @@ control, lowered it by 1.7%. The stage and arbiter benches limit the
 step to 1 ps.
 
 After each run of the arbiter bench, benches/arbiter_check.tcl
-simulates the resolution once more in a deck of its own, with PULSE
-requests, Gear integration and a 0.5 ps step, at the bench's balance
-plus 1 ps. The run fails when the two resolution times differ by more
-than 10%.
+simulates the resolution of sr_arbiter_1 once more in a deck of its
+own, with PULSE requests, Gear integration and a 0.5 ps step, at the
+bench's balance plus 1 ps. The run fails when the two resolution times
+differ by more than 10%. The script reads offset_ps and resolve_ps, not
+the kit's figures, and does not simulate the kit arbiter.

@@ -178,5 +178,44 @@ doc: build/extracted/sr_arbiter_1.spice build/block/6_final.odb
 	ROUTED_FIGURES_BLOCK=build/block ROUTED_FIGURES_OUT=build/doc/routed_figures.txt \
 		openroad -no_splash -no_init -exit doc/routed_figures.tcl
 
+# Arbiter variants: the sweep's time constant and resolution of each
+# variant in doc/arbiter_variants and of the drawn schematic, at both
+# corners, in two views. The devices view sets the kit model's
+# pre_layout to 0, as extraction does: the schematic view adds the
+# model's own estimate of overlap and fringe capacitance, and neither
+# view has wiring.
+VARIANT_NAMES := drawn $(sort $(basename $(notdir $(wildcard doc/arbiter_variants/*.spice))))
+VARIANT_WORK := build/doc/variants
+VARIANT_RUNS := $(foreach name,$(VARIANT_NAMES),$(foreach view,schematic devices,$(foreach corner,typ slow,\
+	$(VARIANT_WORK)/$(name)_$(view)_$(corner).txt)))
+
+.PHONY: arbiter-variants
+arbiter-variants: $(VARIANT_RUNS)
+	@echo "variant view corner: tau, resolution at 1 ps past the balance"
+	@for run in $(VARIANT_RUNS); do \
+		echo "$$(basename $$run .txt): $$(sed -n 's/^arbiter sweep: tau \([0-9.]*\) ps.*/tau \1 ps/p' $$run)," \
+			"$$(sed -n 's/^arbiter sweep: skew .*, d +1 ps, winner A, resolve \(.*\)/resolve \1/p' $$run)"; \
+	done
+
+$(VARIANT_WORK)/drawn_schematic.spice: cells/sr_arbiter_1.spice
+	@mkdir -p $(VARIANT_WORK)
+	cp $< $@
+
+$(VARIANT_WORK)/%_schematic.spice: doc/arbiter_variants/%.spice
+	@mkdir -p $(VARIANT_WORK)
+	cp $< $@
+
+$(VARIANT_WORK)/%_devices.spice: $(VARIANT_WORK)/%_schematic.spice
+	sed 's/ l=0.13u$$/ l=0.13u pre_layout=0/' $< > $@
+	@grep -q pre_layout=0 $@
+
+$(VARIANT_WORK)/%_typ.txt: $(VARIANT_WORK)/%.spice doc/arbiter_sweep.tcl
+	set -o pipefail; PDK_ROOT=$(PDK_ROOT) tclsh doc/arbiter_sweep.tcl $< $(VARIANT_WORK)/$* --corner typ | tee $@.part
+	mv $@.part $@
+
+$(VARIANT_WORK)/%_slow.txt: $(VARIANT_WORK)/%.spice doc/arbiter_sweep.tcl
+	set -o pipefail; PDK_ROOT=$(PDK_ROOT) tclsh doc/arbiter_sweep.tcl $< $(VARIANT_WORK)/$* --corner slow | tee $@.part
+	mv $@.part $@
+
 clean:
 	rm -rf build

@@ -314,12 +314,10 @@ each grant with 5 fF, about two inputs of sg13g2_nand2_1, and drives
 both requests with 30 ps ramps. The resolution time runs from the later
 request's half-supply crossing to the winning grant's.
 
-The slow corner misses the resolution limit. The grant's load is
-charged from the other latch output through the filter, so it slows
-the latch itself. Of the schematic variants tried before layout that
-fit four tiles, the fastest gave 442 ps at slow, still over the limit
-(design review A1). signoff/pending keeps the row open with the
-figure.
+The slow corner misses the resolution limit by 118 ps. Its devices
+alone resolve in 360 ps, and the cell's wiring adds the rest (see
+Variants below). signoff/pending keeps the row open with the figure
+(design review A1 and K1).
 
 The nearest kit arbiter has no filter, so its grants rise together
 while it is undecided; see Against the kit arbiter below.
@@ -398,11 +396,135 @@ kit arbiter's area is that of two sg13g2_nand2_1 (7.26 um2 each) and
 two sg13g2_inv_1 (5.44 um2 each) in the kit's Liberty, which its LEF
 sizes give too, with no wiring between them.
 
-The kit arbiter's figures come from signoff sim at commit 0463756, not
-the CI run, on the extracted netlists of sg13g2_nand2_1 and
+The kit arbiter's figures come from the signoff run in CI at commit
+01274a9 (spec/arbiter), on the extracted netlists of sg13g2_nand2_1 and
 sg13g2_inv_1 (signoff extract, with RC). The sr_arbiter_1 columns
-repeat the figures above, from the CI run at commit b3b49a3; the run at
-0463756 gave the same to the digits shown.
+repeat the figures above, from the CI run at commit b3b49a3, which the
+run at 01274a9 gave again to the digits shown.
+
+Variants
+~~~~~~~~
+
+You compare variants of the circuit on their schematics before you draw
+one. doc/arbiter_variants holds seven beside the drawn schematic, and
+``make arbiter-variants`` runs the arbiter sweep (doc/arbiter_sweep.tcl)
+on each of them at both corners, in two views.
+
+.. list-table:: Views of a variant
+   :header-rows: 1
+
+   * - view
+     - netlist
+   * - schematic
+     - as the kit's model reads a schematic, with its own estimate of
+       each device's overlap and fringe capacitance (pre_layout 1)
+   * - devices
+     - pre_layout set to 0, as in the netlist that ``signoff extract``
+       writes, and no wiring
+
+It prints each run's fitted time constant and its resolution 1 ps past
+the balance, and writes the sweeps' tables and pictures under
+build/doc/variants. The tiles count four devices to a tile.
+
+.. list-table:: Variants at 5 fF on each grant
+   :header-rows: 1
+
+   * - variant
+     - tiles
+     - tau, schematic, typ and slow (ps)
+     - resolution, schematic, slow (ps)
+     - tau, devices, slow (ps)
+     - resolution, devices, typ and slow (ps)
+   * - drawn, the cell as drawn
+     - 4
+     - 48.1, 87.9
+     - 463
+     - 67.6
+     - 199, 360
+   * - single, one device at each position
+     - 3
+     - 50.6, 91.7
+     - 526
+     - 70.5
+     - 223, 407
+   * - feedback_pmos, a second feedback PMOS
+     - 4
+     - 43.0, 78.6
+     - 442
+     - 59.7
+     - 185, 338
+   * - buffered, two inverters after each filter
+     - 6
+     - 48.1, 87.8
+     - 550
+     - 67.5
+     - 234, 416
+   * - two_stacks, two NAND stacks on each side
+     - 5
+     - 39.9, 72.0
+     - 412
+     - 55.3
+     - 176, 318
+   * - two_nand_tiles, two NAND tiles on each side
+     - 6
+     - 38.2, 69.7
+     - 389
+     - 53.3
+     - 165, 299
+   * - four_feedback, two stacks and four feedback PMOS
+     - 6
+     - 36.4, 66.3
+     - 385
+     - 50.2
+     - 161, 293
+   * - low_threshold, ratioed inverters for filters
+     - 5
+     - 46.1, 83.6
+     - 389
+     - 62.3
+     - 157, 291
+
+The figures come from ``make arbiter-variants`` at commit 01274a9. None
+of the variants is drawn, and sr_arbiter_1 is still the four-tile cell
+of the figures above.
+
+The table shows four things.
+
+* A buffer does not help. The buffered variant has the drawn latch's
+  time constant to 0.1 ps and resolves 87 ps later at slow. The grant's
+  load does not slow the latch. A filter raises its grant only once the
+  losing latch output stands a threshold above the winning one, and
+  that output rises through its feedback PMOS, so a buffer only adds
+  its own delay, which the handshake loop pays twice.
+* The wiring costs more than any variant wins. The drawn cell's
+  devices resolve in 360 ps at slow and the extracted cell in 518 ps,
+  so its wiring adds 158 ps, 44% of its devices' figure. In the
+  netlist that ``signoff extract`` wrote at commit 9c3ad13, each latch
+  output carries 2.6 fF of wiring, 0.8 fF of it to the other latch
+  output, which counts twice because the two outputs move apart. With
+  every wiring capacitor of that netlist set to zero, in a run outside
+  the repository, the cell resolved in 352 ps.
+* The schematic view misleads. It puts the drawn cell 55 ps under its
+  extracted figure, and the kit arbiter of two sg13g2_nand2_1 and two
+  sg13g2_inv_1 32 ps over its extracted 347 ps: a schematic with the
+  device sizes of the kit's CDL gave 379 ps at slow in a run of the
+  bench deck outside the repository.
+  The kit's cells share their diffusions and wire little. Compare
+  variants in the devices view.
+* A larger latch helps while the filters are a large part of each
+  output's load. In an AC probe of the schematic view at the balance
+  point at slow, outside the repository, each latch output of the
+  drawn schematic carried 8.7 fF, 3.1 fF of it the two filters',
+  against a net transconductance of 95 uS. Two cross-coupled inverters
+  of image devices alone gave 5.1 fF against 103 uS, a time constant of
+  49 ps in that view.
+
+The low_threshold variant's outputs are ratioed. In a run of the bench
+deck on its schematic outside the repository its lower grant reached
+36 mV at the balance, where the filtered variants' lower grants stayed
+under 10 mV in the same runs, and that level depends on how its
+inverters' threshold tracks the latch's balance point over corners and
+mismatch.
 
 How the figures are made
 ~~~~~~~~~~~~~~~~~~~~~~~~

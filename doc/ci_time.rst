@@ -70,6 +70,13 @@ The measurement gates nothing.
      - 25 min 46 s
      - 43 min 51 s
      - SIGNOFF OPEN, through pending rows only
+   * - 01274a9
+     - the kit arbiter beside sr_arbiter_1 in the arbiter bench, with
+       sg13g2_inv_1 extracted, and the arbiter variants, whose
+       ``make arbiter-variants`` is not part of CI
+     - 24 min 3 s
+     - 41 min 11 s
+     - SIGNOFF OPEN, through pending rows only
 
 In the run of b07d36f the characteriser took about 48 s of the wall time. Each
 corner ran its two arcs as two ngspice processes at once, and the
@@ -120,3 +127,10 @@ on two cores, 49 s of it in detailed routing in four passes, against
 handshake faults took about 5 s of wall time outside CI, as each case
 runs a few dozen events. Other work ran on the machine's other cores
 during this run.
+
+In the run of 01274a9 each arbiter bench run searches two arbiters, the
+library's and the kit's, and took 34 to 40 s at each corner on two
+cores outside CI, against 13.5 s with one arbiter. The specification
+check and the arbiter_no_filter fault each run it at both corners.
+``make arbiter-variants`` ran its 32 sweeps in 5 min 48 s of wall time
+and 22 min 39 s of CPU time on four cores outside CI.

@@ -427,16 +427,16 @@ These came from drawing, characterising and benching sr_arbiter_1.
      - The resolution time at 1 ps past the balance, with 5 fF on each
        grant, misses the 400 ps limit at slow. Before layout, one
        device at each position gave 288 ps at typ and 526 ps at slow; a
-       doubled filter gave 373 ps and 693 ps, since the grant's load is
-       charged from the other latch output and slows the latch. Runs of
-       schematic variants outside the repository.
+       doubled filter gave 373 ps and 693 ps, its gates and sources
+       loading the latch outputs. Runs of schematic variants outside
+       the repository.
      - A second request NMOS in parallel in each NAND: 255 ps and
        463 ps before layout. After layout the cell gives 280 ps at typ
-       and 518 ps at slow. A second feedback PMOS as well, which also
-       fits four tiles, gave 442 ps at slow before layout, still over
-       the limit, and was not drawn. A buffer that takes the grant's
-       load off the latch needs a fifth tile, against the area goal of
-       29.04 um2.
+       and 518 ps at slow. The variants of ``make arbiter-variants``
+       show that the cell's wiring adds 158 ps at slow to its devices'
+       360 ps, that a buffer after each filter does not help, and that
+       two NAND tiles on each side resolve in 299 ps in their devices
+       alone. None is drawn yet (K1, W1 to W3).
      - spec row arbiter_resolution, and the second deck of
        benches/arbiter_check.tcl within 10%
      - open: pending row with the figure
@@ -1164,4 +1164,85 @@ fell 2.5 ns late.
        routed block that still divided by 16.
      - The comment points to doc/tracker.rst, which gives both runs.
      - doc/tracker.rst
+     - covered now
+
+Findings of the arbiter variants
+--------------------------------
+
+K1 came from the third review of the plan. The others came from the
+variants of ``make arbiter-variants`` at commit 01274a9 (doc/cells.rst,
+Variants), from the arbiter bench with the kit arbiter beside the cell
+(the signoff run in CI at that commit), and from probes outside the
+repository, named where they are used.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 22 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - K1
+     - high
+     - sr_arbiter_1 resolves in 518 ps at slow against 400 ps. On the
+       same bench, extracted, the kit arbiter of two cross-coupled
+       sg13g2_nand2_1 with an sg13g2_inv_1 on each output resolves in
+       182 ps at typ and 347 ps at slow but raises the lower grant to
+       213 mV at the balance. With an sg13g2_nor2_1 filter it still
+       overlapped by 124 to 141 mV, and with a raised-threshold filter
+       it resolved in 631 ps at slow. The limit needs a lower latch
+       time constant.
+     - The bench runs the kit arbiter beside the cell: 182 and 347 ps,
+       213 and 210 mV. The variant two_nand_tiles, six tiles
+       (43.55 um2), resolves in 299 ps at slow in its devices alone.
+       In runs outside the repository, with shared diffusion areas in
+       its devices view and 2.0 fF from each latch output to VSS and
+       0.8 fF between them, which bring the drawn schematic to 498 ps
+       against its extracted 518 ps, it gave 350 ps, and with 3.0 and
+       1.0 fF, 378 ps. The area
+       goal yields to six tiles if that layout meets the limit.
+     - arbiter bench at typ and slow; ``make arbiter-variants``
+     - open: the six-tile layout is not drawn, pending row with the
+       figure
+   * - W1
+     - medium
+     - The plan and A1 took the grant's load, charged from the other
+       latch output through the filter, for what slows the latch. The
+       buffered variant, with two inverters after each filter, keeps
+       the drawn latch's time constant to 0.1 ps and resolves 87 ps
+       later at slow. The filter waits for the losing latch output to
+       rise through its feedback PMOS, whatever it drives.
+     - No buffer after the filters. Any delay on the grant path counts
+       twice in the handshake loop.
+     - ``make arbiter-variants``
+     - covered now
+   * - W2
+     - high
+     - The drawn cell's wiring adds 158 ps at slow to its devices'
+       360 ps. Each latch output carries 2.6 fF of wiring in the netlist
+       that ``signoff extract`` wrote at commit 9c3ad13, 0.8 fF of it
+       to the other latch output, which counts twice because the two
+       outputs move apart. With every wiring capacitor of that netlist
+       set to zero, outside the repository, the cell resolved in
+       352 ps.
+     - A new layout keeps the two latch outputs short and apart, and is
+       judged by its extracted figure. A variant's devices view sets
+       what is left for the wiring.
+     - spec row arbiter_resolution on the extracted cell
+     - open
+   * - W3
+     - medium
+     - The schematic view, in which the plan compared variants, gives
+       the kit's model its own estimate of overlap and fringe
+       capacitance. It puts the drawn cell 55 ps under its extracted
+       figure at slow, and a schematic of the kit arbiter with the
+       device sizes of the kit's CDL 32 ps over its extracted 347 ps,
+       so it ranks the image's wiring wrongly against the kit's.
+     - ``make arbiter-variants`` reports a devices view beside the
+       schematic view, with pre_layout set to 0 as in an extracted
+       netlist.
+     - ``make arbiter-variants``
      - covered now

@@ -59,7 +59,7 @@ signoff/sown_ring.limits.toml are locked and are never edited here.
 | lef/, lib/ | committed LEF and Liberty views, held equal to the rebuilt ones |
 | signoff/ | sown_ring.toml, the locked limits, the pending list |
 | tests/ | the project's own tests, their cases and the planted faults |
-| doc/ | image.rst, cells.rst (the datasheet), tracker.rst, design_review.rst, ci_time.rst, and the figure tools histogram.tcl, arbiter_sweep.tcl, template_boxes.tcl, block_pictures.py and routed_figures.tcl |
+| doc/ | image.rst, cells.rst (the datasheet), tracker.rst, design_review.rst, ci_time.rst, the figure tools histogram.tcl, arbiter_sweep.tcl, template_boxes.tcl, block_pictures.py and routed_figures.tcl, and the arbiter's circuit variants in arbiter_variants/ |
 
 After a change to a layout or to the characteriser, `make views` copies
 the rebuilt LEF, Liberty and Verilog over the committed ones.
@@ -67,3 +67,9 @@ the rebuilt LEF, Liberty and Verilog over the committed ones.
 After a signoff run, `make doc` draws the datasheet's mismatch histogram,
 the arbiter's decision against request skew and the pictures and
 figures of the routed tracker block into build/doc.
+
+To compare circuit variants of sr_arbiter_1 before you draw one, run
+`make arbiter-variants`. It sweeps each schematic of
+doc/arbiter_variants and the drawn one at both corners, with and
+without the kit model's pre-layout estimate, and prints each time
+constant and resolution. It is not part of `make test`.
